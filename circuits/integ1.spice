@@ -1,0 +1,49 @@
+.subckt integ1_network s1 s2 sc a o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb vdd vss
+
+* sensor plate drive
+Xup1 s1 vref u1 u1b vdd vss integ1_drive
+XMdown1 s1 l1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ 100 ohm, 16 pF settles in 20 ns
+Xup2 s2 vref u2 u2b vdd vss integ1_drive
+XMdown2 s2 l2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+
+* common plate held on vcmg in phase 1
+XMhold sc p1e vcmg vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ precharge of 16 pF within a few ns
+
+* integrating capacitor, on a in phase 1 and on sc in phase 2
+XMfa left p1e a vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ keeps the feedback zero far above crossover
+XMfg left p2e sc vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+XCf1 left right sky130_fd_pr__cap_mim_m3_1 W=122.32 L=122.32 $ 30 pF, a1 = 5 pF / 30 pF keeps o1 within 0.5 V
+Xout right o1 rsb rs vdd vss integ1_drive
+XMcentre right rs vcmo vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcentrep right rsb vcmo vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vcmo sits mid-rail, where a lone nmos is weak at ss
+XMunity o1 rs a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold capacitors, top plates on a
+XMh1g sc h1 k1g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMh1a a h1 k1a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its injection lands on the hold capacitor
+XCh1 k1a k1g sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 $ 4 pF against 0.2 pF of ota input keeps beta near 0.95
+XMh2g sc h2 k2g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMh2a a h2 k2a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCh2 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57
+
+* estimated wire loads
+Cwire_sc sc vss 60f
+Cwire_a a vss 20f
+Cwire_left left vss 30f
+Cwire_right right vss 30f
+Cwire_o1 o1 vss 80f
+Cwire_s1 s1 vss 30f
+Cwire_s2 s2 vss 30f
+
+.ends integ1_network
+
+.subckt integ1 s1 s2 sc o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1 vdd vss
+Xnetwork s1 s2 sc a o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb vdd vss integ1_network
+Xota vcmi a o1 ib1 vdd vss ota_ab
+.ends integ1
+
+* transmission gate for plates that reach vref
+.subckt integ1_drive a b on onb vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
+.ends integ1_drive

@@ -1,0 +1,62 @@
+Design review
+=============
+
+The plan was reviewed before design began, from the specification and the plan alone. Each finding below was worked
+as a concrete case, and the plan was changed where the case failed. A second set of cases, also found by reading
+the plan and the specification, was checked against the first cut with the shortest simulation that shows it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 40 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - DR-1
+     - With y registered before phase 1 and the hold capacitor of y[n] both sampling and floating, each hold
+       capacitor is overwritten before use, so the second capacitor changes nothing and the residue on the common
+       plate is that of simple correlated double sampling.
+     - blocks the function
+     - Ch(y[n-1]) samples in phase 1 and Ch(y[n]) floats in phase 2. The clock generator keeps y[n-1] and gives
+       each hold capacitor its own enable (h1, h2).
+     - bench integ1_cds, row cds_gain (both hold capacitors against one, pattern 1, 0, 1 with a 6:4 pF pair)
+   * - DR-2
+     - A loop crossover of 1.6 MHz at ss_hot with 55 degrees of phase margin needs 0.99 to 1.21 us to settle to
+       0.05 %, against 0.9 us.
+     - misses a row
+     - The first integrator is designed for a crossover of 2.5 MHz at ss_hot and 3.9 MHz at tt, with 65 degrees.
+     - benches ota1_loop (ugf_mhz, pm_deg) and integ1_step at every corner, with 6 pF on both plates
+   * - DR-3
+     - With Cf1 = 20 pF, Vo1 reaches 0.555 V from its centre near ratios 0.406 and 0.594, and more at large
+       sensor capacitance and the low MIM corner.
+     - margin
+     - Cf1 = 30 pF (a1 = 1/6).
+     - modulator bench prints vo1_min and vo1_max from the first cycle after reset
+   * - DR-4
+     - With the common plate held on vcmi in phase 1, each precharge kicks the OTA input reference and it is still
+       drifting at the end of phase 2.
+     - misses a row
+     - The common plate is held on vcmg, a separate decoupled tap, and vcmi feeds only the OTA inputs.
+     - integ1_step runs with the bias block and the sensor precharged in the preceding phase 1
+   * - DR-5
+     - Reset shorts Cf1 and Cf2, so both outputs start at vcmi, below the centre of the swing, and the loop
+       overshoots for the first cycles.
+     - margin
+     - During reset each OTA is in unity gain and the output plates of Cf1 and Cf2 are tied to vcmo.
+     - modulator bench (Vo1 range from the first cycle after reset)
+   * - DR-6
+     - A constant-gm OTA designed for 72 dB at tt lands near 65 dB at ff_hot.
+     - misses a row
+     - Long channels, designed for 78 dB at tt.
+     - ota1_loop at every corner (gain_db)
+   * - DR-7
+     - Three whole-circuit runs at four corners overrun the CI time on two cores.
+     - margin
+     - The modulator bench prints all whole-circuit figures of a corner from one run. A whole run is held to
+       7 core-minutes.
+     - design notes record the core-minutes of one whole run at tt
