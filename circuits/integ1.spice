@@ -10,17 +10,25 @@ XMdown2 s2 l2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd
 XMhold sc p1e vcmg vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ precharge of 16 pF within a few ns
 
 * integrating capacitor, on a in phase 1 and on sc in phase 2
-XMfa left p1e a vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ keeps the feedback zero far above crossover
+XMfa left p1e a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its pole with the hold capacitor stays above 50 MHz
 XMfg left p2e sc vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
 XCf1 left right sky130_fd_pr__cap_mim_m3_1 W=122.32 L=122.32 $ 30 pF, a1 = 5 pF / 30 pF keeps o1 within 0.5 V
-Xout right o1 rsb rs vdd vss integ1_drive
-XMcentre right rs vcmo vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcentrep right rsb vcmo vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vcmo sits mid-rail, where a lone nmos is weak at ss
+Xout right o1 rsb rs vdd vss integ1_series
+XMcentre right rs vcmo vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, vcmo is mid-rail
+XMcentrep right rsb vcmo vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMunity o1 rs a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half-size dummy for XMfa on a
+* The charge XMfa leaves on a as phase 1 ends stays on the floating hold capacitor in phase 2 and
+* shifts sc, which costs a charge error on every capacitor at sc, cable included. The dummy takes it
+* back. Its gate comes from a local inverter, so it closes just after XMfa has opened.
+XMp1ebp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp1ebn p1eb p1e vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMfdummy a p1eb a vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold capacitors, top plates on a
 XMh1g sc h1 k1g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh1a a h1 k1a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, its injection lands on the hold capacitor
+XMh1a a h1 k1a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the charge it leaves on a is drawn back when a hold switch closes in phase 2
 XCh1 k1a k1g sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 $ 4 pF against 0.2 pF of ota input keeps beta near 0.95
 XMh2g sc h2 k2g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMh2a a h2 k2a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,7 +51,17 @@ Xota vcmi a o1 ib1 vdd vss ota_ab
 .ends integ1
 
 * transmission gate for plates that reach vref
+* both devices are low-threshold because at 1.62 V and -40 C a regular pair is tens of kilohms near mid-rail
+* and the regular pmos barely conducts at vref
 .subckt integ1_drive a b on onb vdd vss
-XMN a on b vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
+XMN a on b vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
 .ends integ1_drive
+
+* series gate between cf1 and o1, open only in reset
+* 300 ohm at mid-rail at ss_cold keeps the pole with cf1 near 20 MHz. with regular devices it was several
+* kilohms there, and the slewing charge of cf1 through it rang the first integrator for 0.9 us.
+.subckt integ1_series a b on onb vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=91.6 ps=95.6
+.ends integ1_series

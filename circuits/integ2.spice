@@ -33,8 +33,9 @@ Xnetwork o1 a2 o2 vcmi vcmo p1 p1b p2 p2b p1e p2e rs rsb vdd vss integ2_network
 Xota vcmi a2 o2 ib2 vdd vss ota_ab
 .ends integ2
 
-* about 1 kohm at mid-rail, 1 ns with 1 pF
+* low-threshold pair, because at 1.62 V and -40 C regular devices leave the gate nearly open around vcmo
+* (tens of kilohms). about 3 kohm there, 3 ns with 1 pF.
 .subckt integ2_switch a b on onb vdd vss
-XMN a on b vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN a on b vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends integ2_switch

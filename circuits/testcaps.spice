@@ -83,5 +83,5 @@ XMD out b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd
 * static series switch between 0 and vref, low resistance for the 16 pF drive load
 .subckt testcaps_tgate a b on onb vdd vss
 XMN a on b vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
-XMP a onb b vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8 $ low threshold, so it still conducts near vref at 1.62 V and -40 C
 .ends testcaps_tgate

@@ -60,3 +60,46 @@ Plan review
      - The modulator bench prints all whole-circuit figures of a corner from one run. A whole run is held to
        7 core-minutes.
      - design notes record the core-minutes of one whole run at tt
+
+Second review
+-------------
+
+A second set of cases was found by reading the plan and the specification. Each was checked against the first cut
+with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 40 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - SR-1
+     - Test mode replaces the sensor and its 10 pF of cable on the common plate by the test pair alone, so a
+       constant offset d of the common plate in phase 2 costs d*(C1+C2+Cp) a cycle with the sensor and less in test
+       mode, and the trim read in test mode leaves the difference.
+     - misses a row
+     - SR1_FIX
+     - bench integ1_charge prints the charge error with the test pair and with a 5:5 pF sensor and its cable, and
+       row trim_residual holds their difference within 0.1 %
+   * - SR-2
+     - The model reads a new trim at every corner, which hides a drift of the offset with supply and temperature.
+     - misses a row
+     - The model must read its trim once at 1.8 V and 27 C for each process corner and apply it at the corner's own
+       supply and temperature. The model is not built yet.
+     - pending item model
+   * - SR-3
+     - Settling was measured only for the y = 1 step, and one residue applied to both capacitors cancels in the
+       ratio.
+     - misses a row
+     - integ1_step runs with 6 pF on both plates and reports the slower of the y = 1 and y = 0 steps, with both
+       signed steps. The model must take both residues when it is built.
+     - bench integ1_step (settle_one_us, settle_zero_us); pending item model
+   * - SR-4
+     - The 5:4.5 pF gain pair was never simulated and its orientation was not defined.
+     - margin
+     - The gain pair is C1 = 5 pF and C2 = 4.5 pF, so it reads 121.3 over 256 cycles. The tester procedure must
+       use the same value when it is written.
+     - bench testmode_gain, row count_gain_pair (121.3 +-3)

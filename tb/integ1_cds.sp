@@ -1,6 +1,5 @@
-* first integrator, level of the common plate with two hold capacitors and with one
+* first integrator, change of o1 seen by the floating hold capacitor, with two hold capacitors and with one
 .include ../circuits/integ1.spice
-.include ../circuits/integ2.spice
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vreference vref_source 0 pwl(0 0 10u {vref})
@@ -12,46 +11,60 @@ vreset rst 0 pwl(0 {vdd} 30.5u {vdd} 30.502u 0)
 * decisions forced to 1, 0, 1, 0 from the cycle that starts at 33 us
 vdecide decide_source 0 pulse(0 {vdd} 12u 2n 2n 1.998u 4u)
 rdecide decide_source decide 1k
+xclock clk rst decide p1 p1b p1e p2 p2b p2e st h1 h2 u1 u1b l1 u2 u2b l2 rs rsb y yp vdd 0 clockgen
+cload_p1 p1 0 40f
+cload_p1b p1b 0 40f
+cload_p2 p2 0 40f
+cload_p2b p2b 0 40f
+cload_st st 0 60f
+cload_yp yp 0 10f
+cload_y y 0 20f
 
 * improved cds: each hold capacitor serves its own decision
-xbias2 vdd 0 ib1a ib2a vcmia vcmga vcmoa bias
-xclock2 clk rst decide p1a p1ba p1ea p2a p2ba p2ea sta h1a h2a u1a u1ba l1a u2a u2ba l2a rsa rsba ya ypa vdd 0 clockgen
-xfirst2 s1a s2a sca o1a vref vcmia vcmga vcmoa p1ea p2ea h1a h2a u1a u1ba l1a u2a u2ba l2a rsa rsba ib1a vdd 0 integ1
-xsecond2 o1a o2a vcmia vcmoa p1a p1ba p2a p2ba p1ea p2ea rsa rsba ib2a vdd 0 integ2
-xquantizer2 o2a vcmoa sta qa qba vdd 0 comparator
-csensor1a s1a sca 6p
-csensor2a s2a sca 4p
-ccable1a s1a 0 10p
-ccable2a s2a 0 10p
-ccableca sca 0 10p
+xbiastwo vdd 0 ib1two ib2two vcmitwo vcmgtwo vcmotwo bias
+xfirsttwo s1two s2two sctwo o1two vref vcmitwo vcmgtwo vcmotwo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1two vdd 0 integ1
+csensor1two s1two sctwo 6p
+csensor2two s2two sctwo 4p
+ccable1two s1two 0 10p
+ccable2two s2two 0 10p
+ccablectwo sctwo 0 10p
+cnexttwo o1two 0 1.5p
 
 * simple cds: one hold capacitor samples in every phase 1 and floats in every phase 2
-xbias1 vdd 0 ib1b ib2b vcmib vcmgb vcmob bias
-xclock1 clk rst decide p1b p1bb p1eb p2b p2bb p2eb stb h1unused h2unused u1b u1bb l1b u2b u2bb l2b rsb rsbb yb ypb vdd 0 clockgen
-xeither p1eb p2eb 0 0 vdd vdd h1b sky130_fd_sc_hd__or2_1
-xfirst1 s1b s2b scb o1b vref vcmib vcmgb vcmob p1eb p2eb h1b 0 u1b u1bb l1b u2b u2bb l2b rsb rsbb ib1b vdd 0 integ1
-xsecond1 o1b o2b vcmib vcmob p1b p1bb p2b p2bb p1eb p2eb rsb rsbb ib2b vdd 0 integ2
-xquantizer1 o2b vcmob stb qb qbb vdd 0 comparator
-csensor1b s1b scb 6p
-csensor2b s2b scb 4p
-ccable1b s1b 0 10p
-ccable2b s2b 0 10p
-ccablecb scb 0 10p
-cunused1 h1unused 0 40f
-cunused2 h2unused 0 40f
+xbiasone vdd 0 ib1one ib2one vcmione vcmgone vcmoone bias
+xeither p1e p2e 0 0 vdd vdd hone sky130_fd_sc_hd__or2_1
+xfirstone s1one s2one scone o1one vref vcmione vcmgone vcmoone p1e p2e hone 0 u1 u1b l1 u2 u2b l2 rs rsb ib1one vdd 0 integ1
+csensor1one s1one scone 6p
+csensor2one s2one scone 4p
+ccable1one s1one 0 10p
+ccable2one s2one 0 10p
+ccablecone scone 0 10p
+cnextone o1one 0 1.5p
 
+* the finite-gain residue on the common plate is the change of o1 since the floating capacitor sampled,
+* divided by the ota gain (thesis equations 5.2 and 5.4); the sampling instant is read off each channel's enable
 .control
-save v(sca) v(scb)
-tran 5n 48.5u
+save v(sctwo) v(scone) v(o1two) v(o1one) v(h1) v(hone) v(vdd)
+tran 5n 47.2u
+meas tran supply find v(vdd) at=40u
+let half = supply / 2
 
-* pattern 1, 0, 1 ends in the cycle from 45 us; the hold capacitor of y = 1 was last sampled in the cycle from 43 us
-meas tran two_sampled find v(sca) at=43.99u
-meas tran two_transfer find v(sca) at=46.99u
-meas tran one_sampled find v(scb) at=45.99u
-meas tran one_transfer find v(scb) at=46.99u
-let g_two_uv = 1e6 * (two_transfer - two_sampled)
-let g_one_uv = 1e6 * (one_transfer - one_sampled)
-let cds_gain = abs(g_one_uv) / abs(g_two_uv)
-print g_two_uv g_one_uv cds_gain
+* pattern 1, 0, 1 ends in the cycle from 45 us
+meas tran two_sampled when v(h1)=$&half fall=last from=40u to=46.01u
+meas tran one_sampled when v(hone)=$&half fall=last from=40u to=46.01u
+meas tran two_before find v(o1two) at=$&two_sampled
+meas tran one_before find v(o1one) at=$&one_sampled
+meas tran two_after find v(o1two) at=46.99u
+meas tran one_after find v(o1one) at=46.99u
+meas tran two_plate_sampled find v(sctwo) at=$&two_sampled
+meas tran one_plate_sampled find v(scone) at=$&one_sampled
+meas tran two_plate_transfer find v(sctwo) at=46.99u
+meas tran one_plate_transfer find v(scone) at=46.99u
+let o1_step_two_mv = 1e3 * (two_after - two_before)
+let o1_step_one_mv = 1e3 * (one_after - one_before)
+let g_two_uv = 1e6 * (two_plate_transfer - two_plate_sampled)
+let g_one_uv = 1e6 * (one_plate_transfer - one_plate_sampled)
+let cds_gain = abs(o1_step_one_mv) / abs(o1_step_two_mv)
+print o1_step_two_mv o1_step_one_mv g_two_uv g_one_uv cds_gain
 .endc
 .end
