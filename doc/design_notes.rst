@@ -72,4 +72,39 @@ Comparator
 Integrators and the modulator
 -----------------------------
 
-NOTES_INTEG
+* The first whole-modulator run at tt counted 114, but Vo1 reached 0.27 V and 1.62 V and the stream held long
+  runs of equal bits, as an ideal loop with one extra cycle of delay does. The comparator was resolving inputs of
+  up to 0.3 V the wrong way. Its latch nodes hold a few fF, far below ngspice's default charge tolerance, so the
+  time step (0.4 ns) ran past the regeneration and the integration flipped its sign. All benches now run with
+  chgtol = 1e-18. With 1e-16 a 250 us test-mode run still had 10 gross errors in 109 decisions and Vo1 from 0.43 to
+  1.45 V; with 1e-18 it had none, and Vo1 stayed between 0.63 and 1.05 V, as in the ideal loop. Bench modulator at
+  tt, and scratch copies of the test-mode deck.
+* The first integrator took 0.92 us to settle at tt, because vcmi drifted through phase 2 (see the bias notes).
+  Bench integ1_step at tt.
+* The first integrator rang at about 2.8 MHz after each step at ss_cold and needed 0.90 us, although its
+  small-signal phase margin was 76 degrees. The gate in series with Cf1 (open only in reset) was built of regular
+  devices, which are several kilohms around mid-rail at 1.62 V and -40 C. The slewing charge of Cf1 through it
+  limited the current. The series gate, the vref drive gates, the vcmo reset gate and the switches of the second
+  integrator and of the test pairs are now low-threshold devices. Bench integ1_step at ss_cold: 0.90 us before,
+  0.38 us after. A scratch deck of the regular gate (W = 10/20 um) at 0.9 V gave 73 kohm at ss_cold.
+* The first integrator lost a constant charge every cycle because the common plate sat about 1.9 mV higher in
+  phase 2 than in phase 1. The channel charge of the switch that puts Cf1 on node a in phase 1 stayed on the
+  floating a-island and its hold capacitor. That switch is now 2 um wide with a half-size dummy driven from a local
+  inverter. Bench integ1_charge: charge error 0.21 % with the test pair and 0.35 % with the sensor at tt before
+  (0.33 % and 0.53 % at ff_hot), and within 0.03 % at every corner after. trim_residual went from 0.10 to 0.20 %
+  to within 0.015 %.
+* The first form of integ1_cds compared the level of the common plate with two hold capacitors and with one. Both
+  read about 2 mV, the injection offset above, while the finite-gain residues of the thesis's equations 5.2 and
+  5.4 are 24 uV and 8 uV with 80 dB of OTA gain, below what the transient resolves. The bench now reads the change
+  of o1 since each floating capacitor sampled, with the sampling instant taken from that capacitor's own enable,
+  and divides the two. Bench integ1_cds at every corner: 2.96 to 3.06, against 3 in theory.
+* The loop-gain benches first read the phase at 1 Hz, where the 1e12 H inductor that sets the operating point still
+  closes a second loop, so the phase started near -180 degrees. They now sweep from 10 Hz with 1e15 H. Bench
+  ota1_loop at tt.
+
+Simulation time
+---------------
+
+One whole-modulator run at tt (256 cycles after a 10 us ramp and 20 us of reset, schematic) took 11.2 core-minutes
+with chgtol = 1e-18, against the 7 core-minutes that the plan allows once the core is extracted. The tighter charge
+tolerance costs about 1.6 times. Bench modulator at tt, on a machine that was running two other simulations.

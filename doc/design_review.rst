@@ -81,7 +81,7 @@ with the shortest run that shows it.
        constant offset d of the common plate in phase 2 costs d*(C1+C2+Cp) a cycle with the sensor and less in test
        mode, and the trim read in test mode leaves the difference.
      - misses a row
-     - SR1_FIX
+     - Confirmed: 0.15 % of residual at tt in the first cut. The offset came from the switch that puts Cf1 on node a, which is now smaller and has a dummy. The residual is within 0.015 % at every corner. The model must still take separate charge errors for sensor and test mode.
      - bench integ1_charge prints the charge error with the test pair and with a 5:5 pF sensor and its cable, and
        row trim_residual holds their difference within 0.1 %
    * - SR-2
