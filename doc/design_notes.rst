@@ -43,7 +43,8 @@ Bias and references
   capacitance of the OTA input pairs and of the vcmg follower, and the kick was still decaying at the end of phase 2
   (1.1 mV of drift in vcmi, 2 mV in o1), so the first integrator took 0.92 us to settle at tt. vcmi is now buffered
   by a 10 uA follower with 20 pF, which recovers in about 0.1 us. Bench integ1_step at tt: 0.92 us before, 0.23 us
-  after.
+  after. The follower's two tail units of 5 uA take the bias block past the plan's 50 uA for the bias and
+  references (42 uA before, by the operating point at tt).
 
 Clock generator
 ---------------
@@ -94,8 +95,8 @@ Integrators and the modulator
   (0.33 % and 0.53 % at ff_hot), and within 0.03 % at every corner after. trim_residual went from 0.10 to 0.20 %
   to within 0.015 %.
 * The first form of integ1_cds compared the level of the common plate with two hold capacitors and with one. Both
-  read about 2 mV, the injection offset above, while the finite-gain residues of the thesis's equations 5.2 and
-  5.4 are 24 uV and 8 uV with 80 dB of OTA gain, below what the transient resolves. The bench now reads the change
+  read about 2 mV, the injection offset above, while the finite-gain residues of simple and improved correlated double sampling
+  (High-Accuracy Circuits for On-Chip Capacitor Ratio Testing and Sensor Readout, Section 5.1) are 24 uV and 8 uV with 80 dB of OTA gain, below what the transient resolves. The bench now reads the change
   of o1 since each floating capacitor sampled, with the sampling instant taken from that capacitor's own enable,
   and divides the two. Bench integ1_cds at every corner: 2.96 to 3.06, against 3 in theory.
 * The loop-gain benches first read the phase at 1 Hz, where the 1e12 H inductor that sets the operating point still

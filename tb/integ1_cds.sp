@@ -42,7 +42,8 @@ ccablecone scone 0 10p
 cnextone o1one 0 1.5p
 
 * the finite-gain residue on the common plate is the change of o1 since the floating capacitor sampled,
-* divided by the ota gain (thesis equations 5.2 and 5.4); the sampling instant is read off each channel's enable
+* divided by the ota gain (High-Accuracy Circuits for On-Chip Capacitor Ratio Testing and Sensor Readout,
+* Section 5.1); the sampling instant is read off each channel's enable
 .control
 save v(sctwo) v(scone) v(o1two) v(o1one) v(h1) v(hone) v(vdd)
 tran 5n 47.2u
