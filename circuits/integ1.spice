@@ -59,8 +59,9 @@ XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=2
 .ends integ1_drive
 
 * series gate between cf1 and o1, open only in reset
-* 300 ohm at mid-rail at ss_cold keeps the pole with cf1 near 20 MHz. with regular devices it was several
-* kilohms there, and the slewing charge of cf1 through it rang the first integrator for 0.9 us.
+* four times the 10/20 um gate, which measured 1.1 kohm at 0.9 V at ss_cold, so about 300 ohm and a pole
+* with cf1 near 20 MHz. with regular devices it was several kilohms there, and the slewing charge of cf1
+* through it rang the first integrator for 0.9 us.
 .subckt integ1_series a b on onb vdd vss
 XMN a on b vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8
 XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=91.6 ps=95.6
