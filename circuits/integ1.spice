@@ -1,9 +1,15 @@
-.subckt integ1_network s1 s2 sc a o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb vdd vss
+* The OTA's inverting input (inn) and output (out) are pins apart from the network's a and o1, and the level
+* above joins them in pairs, so that a bench can break the loop of the drawn core at its ports.
+.subckt integ1 s1 s2 sc a o1 inn out vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1 vdd vss
 
 * sensor plate drive
-Xup1 s1 vref u1 u1b vdd vss integ1_drive
+* the gates to vref are low-threshold because at 1.62 V and -40 C a regular pair is tens of kilohms near
+* mid-rail and the regular pmos barely conducts at vref
+XMup1n s1 u1 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+XMup1p s1 u1b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
 XMdown1 s1 l1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ 100 ohm, 16 pF settles in 20 ns
-Xup2 s2 vref u2 u2b vdd vss integ1_drive
+XMup2n s2 u2 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+XMup2p s2 u2b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
 XMdown2 s2 l2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
 
 * common plate held on vcmg in phase 1
@@ -12,8 +18,17 @@ XMhold sc p1e vcmg vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 p
 * integrating capacitor, on a in phase 1 and on sc in phase 2
 XMfa left p1e a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its pole with the hold capacitor stays above 50 MHz
 XMfg left p2e sc vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+* the bottom plate carries the larger parasitic, so it faces o1, which the ota drives
 XCf1 left right sky130_fd_pr__cap_mim_m3_1 W=122.32 L=122.32 $ 30 pF, a1 = 5 pF / 30 pF keeps o1 within 0.5 V
-Xout right o1 rsb rs vdd vss integ1_series
+
+* series gate between cf1 and o1, open only in reset
+* four times the 10/20 um gate, which measured 1.1 kohm at 0.9 V at ss_cold, so about 300 ohm and a pole
+* with cf1 near 20 MHz. with regular devices it was several kilohms there, and the slewing charge of cf1
+* through it rang the first integrator for 0.9 us.
+XMoutn right rsb o1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8
+XMoutp right rs o1 vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=91.6 ps=95.6
+
+* reset: cf1 to vcmo, ota in unity gain
 XMcentre right rs vcmo vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, vcmo is mid-rail
 XMcentrep right rsb vcmo vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMunity o1 rs a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,35 +49,7 @@ XMh2g sc h2 k2g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8
 XMh2a a h2 k2a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCh2 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57
 
-* estimated wire loads
-Cwire_sc sc vss 60f
-Cwire_a a vss 20f
-Cwire_left left vss 30f
-Cwire_right right vss 30f
-Cwire_o1 o1 vss 80f
-Cwire_s1 s1 vss 30f
-Cwire_s2 s2 vss 30f
+* first ota
+Xota vcmi inn out ib1 vdd vss ota_ab
 
-.ends integ1_network
-
-.subckt integ1 s1 s2 sc o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1 vdd vss
-Xnetwork s1 s2 sc a o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb vdd vss integ1_network
-Xota vcmi a o1 ib1 vdd vss ota_ab
 .ends integ1
-
-* transmission gate for plates that reach vref
-* both devices are low-threshold because at 1.62 V and -40 C a regular pair is tens of kilohms near mid-rail
-* and the regular pmos barely conducts at vref
-.subckt integ1_drive a b on onb vdd vss
-XMN a on b vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
-.ends integ1_drive
-
-* series gate between cf1 and o1, open only in reset
-* four times the 10/20 um gate, which measured 1.1 kohm at 0.9 V at ss_cold, so about 300 ohm and a pole
-* with cf1 near 20 MHz. with regular devices it was several kilohms there, and the slewing charge of cf1
-* through it rang the first integrator for 0.9 us.
-.subckt integ1_series a b on onb vdd vss
-XMN a on b vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8
-XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=91.6 ps=95.6
-.ends integ1_series

@@ -22,7 +22,7 @@ cload_y y 0 20f
 
 * improved cds: each hold capacitor serves its own decision
 xbiastwo vdd 0 ib1two ib2two vcmitwo vcmgtwo vcmotwo bias
-xfirsttwo s1two s2two sctwo o1two vref vcmitwo vcmgtwo vcmotwo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1two vdd 0 integ1
+xfirsttwo s1two s2two sctwo atwo o1two atwo o1two vref vcmitwo vcmgtwo vcmotwo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1two vdd 0 integ1
 csensor1two s1two sctwo 6p
 csensor2two s2two sctwo 4p
 ccable1two s1two 0 10p
@@ -33,7 +33,7 @@ cnexttwo o1two 0 1.5p
 * simple cds: one hold capacitor samples in every phase 1 and floats in every phase 2
 xbiasone vdd 0 ib1one ib2one vcmione vcmgone vcmoone bias
 xeither p1e p2e 0 0 vdd vdd hone sky130_fd_sc_hd__or2_1
-xfirstone s1one s2one scone o1one vref vcmione vcmgone vcmoone p1e p2e hone 0 u1 u1b l1 u2 u2b l2 rs rsb ib1one vdd 0 integ1
+xfirstone s1one s2one scone aone o1one aone o1one vref vcmione vcmgone vcmoone p1e p2e hone 0 u1 u1b l1 u2 u2b l2 rs rsb ib1one vdd 0 integ1
 csensor1one s1one scone 6p
 csensor2one s2one scone 4p
 ccable1one s1one 0 10p

@@ -1,5 +1,4 @@
 * moorc modulator, sensor at a ratio of 0.45
-.include ../circuits/integ1.spice
 .include ../circuits/integ2.spice
 .include ../circuits/moorc.spice
 

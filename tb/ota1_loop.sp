@@ -29,8 +29,7 @@ vlow low 0 0
 * two equal copies: one for voltage and one for current injection
 xbias1 vdd low ib1v ib2v vcmiv vcmgv vcmov bias
 xtest1 s1v s2v gv s1pv s2pv scpv low low vdd low testcaps
-xnetwork1 s1v s2v gv av o1v vref vcmiv vcmgv vcmov p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb vdd low integ1_network
-xota1 vcmiv av outv ib1v vdd low ota_ab
+xfirst1 s1v s2v gv av o1v av outv vref vcmiv vcmgv vcmov p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1v vdd low integ1
 xsecond1 o1v o2v vcmiv vcmov p1 p1b p2 p2b p1e p2e rs rsb ib2v vdd low integ2
 xquantizer1 o2v vcmov low qv qbv vdd low comparator
 csensor1v s1pv scpv 5p
@@ -39,13 +38,13 @@ ccable1v s1pv 0 10p
 ccable2v s2pv 0 10p
 ccablecv scpv 0 10p
 vinjectv o1v outv dc 0 ac 1
-lclosev outv av 1e15
+lclosev outv shiftv 1e15
+eshiftv shiftv av vcmov vcmiv 1
 lcommonv gv vcmgv 1e15
 
 xbias2 vdd low ib1i ib2i vcmii vcmgi vcmoi bias
 xtest2 s1i s2i gi s1pi s2pi scpi low low vdd low testcaps
-xnetwork2 s1i s2i gi ai o1i vref vcmii vcmgi vcmoi p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb vdd low integ1_network
-xota2 vcmii ai outi ib1i vdd low ota_ab
+xfirst2 s1i s2i gi ai o1i ai outi vref vcmii vcmgi vcmoi p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1i vdd low integ1
 xsecond2 o1i o2i vcmii vcmoi p1 p1b p2 p2b p1e p2e rs rsb ib2i vdd low integ2
 xquantizer2 o2i vcmoi low qi qbi vdd low comparator
 csensor1i s1pi scpi 5p
@@ -55,11 +54,17 @@ ccable2i s2pi 0 10p
 ccableci scpi 0 10p
 vinjecti o1i outi dc 0 ac 0
 iinjecti 0 o1i dc 0 ac 1
-lclosei outi ai 1e15
+lclosei outi shifti 1e15
+eshifti shifti ai vcmoi vcmii 1
 lcommoni gi vcmgi 1e15
 
-* the inductors set the operating point and are open from 10 hz up
+* the loop is broken at the core's ports, between the ota output and o1. the inductors close it for dc from
+* the ota output to its inverting input, shifted by vcmo - vcmi so that o1 rests at vcmo as in operation,
+* and are open from 10 hz up.
 .control
+op
+let o1_offset_mv = 1e3 * (v(o1v) - v(vcmov))
+print o1_offset_mv
 ac dec 20 10 1g
 let loop = (-v(outv)/v(o1v) * i(vinjecti)/(1-i(vinjecti)) - 1) / (-v(outv)/v(o1v) + i(vinjecti)/(1-i(vinjecti)) + 2)
 let loop_db = db(loop)
