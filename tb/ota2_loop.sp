@@ -1,5 +1,7 @@
 * second integrator loop gain, by double injection at the ota output
 .include ../circuits/integ2.spice
+.include ../circuits/bias.spice
+.include ../circuits/comparator.spice
 .param transfer=1
 
 vsupply vdd 0 {vdd}
