@@ -5,28 +5,47 @@
 * sensor plate drive
 * the gates to vref are low-threshold because at 1.62 V and -40 C a regular pair is tens of kilohms near
 * mid-rail and the regular pmos barely conducts at vref
-XMup1n s1 u1 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-XMup1p s1 u1b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
-XMdown1 s1 l1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ 100 ohm, 16 pF settles in 20 ns
-XMup2n s2 u2 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-XMup2p s2 u2b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=22.9 ps=26.9
-XMdown2 s2 l2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
+XMup1n s1 u1 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMup1p s1 u1b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XMdown1 s1 l1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 100 ohm, 16 pF settles in 20 ns
+XMup2n s2 u2 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMup2p s2 u2b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XMdown2 s2 l2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * common plate held on vcmg in phase 1
-XMhold sc p1e vcmg vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8 $ precharge of 16 pF within a few ns
+XMhold sc p1e vcmg vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ precharge of 16 pF within a few ns
 
 * integrating capacitor, on a in phase 1 and on sc in phase 2
 XMfa left p1e a vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its pole with the hold capacitor stays above 50 MHz
-XMfg left p2e sc vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-* the bottom plate carries the larger parasitic, so it faces o1, which the ota drives
-XCf1 left right sky130_fd_pr__cap_mim_m3_1 W=122.32 L=122.32 $ 30 pF, a1 = 5 pF / 30 pF keeps o1 within 0.5 V
+XMfg left p2e sc vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* 30 pF, a1 = 5 pF / 30 pF keeps o1 within 0.5 V. it is built of 18 square units of 28.69 um (1.67 pF each),
+* because the kit's sky130A.lydrc refuses a capm wider than 40 um both ways (capm.6). the bottom plate carries
+* the larger parasitic, so it faces right, which the ota drives through the series gate.
+XCf1_1 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_2 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_3 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_4 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_5 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_6 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_7 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_8 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_9 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_10 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_11 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_12 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_13 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_14 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_15 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_16 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_17 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
+XCf1_18 left right sky130_fd_pr__cap_mim_m3_1 W=28.69 L=28.69
 
 * series gate between cf1 and o1, open only in reset
 * four times the 10/20 um gate, which measured 1.1 kohm at 0.9 V at ss_cold, so about 300 ohm and a pole
 * with cf1 near 20 MHz. with regular devices it was several kilohms there, and the slewing charge of cf1
 * through it rang the first integrator for 0.9 us.
-XMoutn right rsb o1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=45.8 ps=49.8
-XMoutp right rs o1 vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=91.6 ps=95.6
+XMoutn right rsb o1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMoutp right rs o1 vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=0.35 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * reset: cf1 to vcmo, ota in unity gain
 XMcentre right rs vcmo vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, vcmo is mid-rail
@@ -41,13 +60,16 @@ XMp1ebp p1eb p1e vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 XMp1ebn p1eb p1e vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMfdummy a p1eb a vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold capacitors, top plates on a
+* hold capacitors, two 2 pF units of 31.46 um each, top plates on a
+* 4 pF against 0.2 pF of ota input keeps beta near 0.95
 XMh1g sc h1 k1g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMh1a a h1 k1a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the charge it leaves on a is drawn back when a hold switch closes in phase 2
-XCh1 k1a k1g sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 $ 4 pF against 0.2 pF of ota input keeps beta near 0.95
+XCh1_1 k1a k1g sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46
+XCh1_2 k1a k1g sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46
 XMh2g sc h2 k2g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMh2a a h2 k2a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCh2 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57
+XCh2_1 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46
+XCh2_2 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46
 
 * first ota
 Xota vcmi inn out ib1 vdd vss ota_ab

@@ -1,6 +1,10 @@
 * first integrator loop gain, by double injection at the ota output
 .include ../circuits/integ1.spice
 .include ../circuits/integ2.spice
+.include ../circuits/ota_ab.spice
+.include ../circuits/bias.spice
+.include ../circuits/testcaps.spice
+.include ../circuits/comparator.spice
 .param transfer=1
 
 vsupply vdd 0 {vdd}
