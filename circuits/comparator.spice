@@ -15,6 +15,15 @@ XM8 op clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XM9 xp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 xn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* latch node capacitors, about 11 fF each
+* Without them the latch nodes held a few fF of device charge, and in the whole modulator ngspice took one
+* step of 0.4 ns across the strobe and the regeneration, which flipped decisions of up to 117 mV. They set
+* the regeneration time constant near 0.1 ns, which the simulator follows, and lower the kickback.
+XCxp xp vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+XCxn xn vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+XCop op vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+XCon on vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+
 * buffers keep the latch loads equal whatever the stored state
 Xbufn set on vdd vss comparator_inv
 Xbufp reset op vdd vss comparator_inv
@@ -22,6 +31,15 @@ Xbufp reset op vdd vss comparator_inv
 * sr latch
 Xq q reset qb vdd vss comparator_nor
 Xqb qb set q vdd vss comparator_nor
+
+* estimated wire loads
+Cwire_tail tail vss 2f
+Cwire_op op vss 3f
+Cwire_on on vss 3f
+Cwire_set set vss 2f
+Cwire_reset reset vss 2f
+Cwire_q q vss 3f
+Cwire_qb qb vss 3f
 
 .ends comparator
 

@@ -14,7 +14,14 @@ from . import rawfile, stream
 CYCLES = 256
 SAMPLE_AFTER_EDGE = 0.5e-6
 STATE_BEFORE_EDGE = 20e-9
-PROBE = "v(xdut.xfront.o1)"
+INPUT_BEFORE_STROBE = 2e-9
+TRACES = {"clock": "v(clk)", "reset": "v(rst)", "y": "v(y)", "o1": "v(xdut.xfront.o1)", "o2": "v(xdut.o2)",
+          "vcmo": "v(xdut.vcmo)", "strobe": "v(xdut.st)", "supply": "i(vsupply)", "reference": "i(vreference)"}
+
+# Decisions on inputs within this much of zero are not judged. The comparator's kickback pulls o2 down by 5 to
+# 10 mV during its first nanosecond (median over the whole runs at tt, ss_hot and ff_hot), so a positive input
+# of that size can be read as 0.
+DECISION_MARGIN = 10e-3
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
                    r"unable to open|could not find|no such|is not a valid", re.I | re.M)
 
@@ -46,25 +53,41 @@ def simulate(text, folder):
     return folder / "modulator.raw"
 
 
-def measure(raw, vdd, probe=PROBE):
-    """Figures of one run: y once a cycle from the first clock edge after reset, o1 at the ends of both phases."""
-    time, traces = rawfile.read(raw, ["v(clk)", "v(rst)", "v(y)", probe, "i(vsupply)"])
+def measure(raw, vdd, traces=TRACES, margin=DECISION_MARGIN):
+    """Figures of one run, from the first clock edge after reset.
+
+    y is read once a cycle, o1 at the ends of both phases, and each registered decision is set against
+    o2 - vcmo just before its strobe. The first cycle is skipped there, because reset still holds y at 0.
+    """
+    time, waves = rawfile.read(raw, list(traces.values()))
+    wave = {role: waves[name] for role, name in traces.items()}
     half = vdd / 2
-    released = stream.falling_edges(time, traces["v(rst)"], half)
+    released = stream.falling_edges(time, wave["reset"], half)
     if len(released) == 0:
         raise stream.MeasureError("reset never falls")
-    edges = stream.rising_edges(time, traces["v(clk)"], half, after=released[0])
+    edges = stream.rising_edges(time, wave["clock"], half, after=released[0])
     if len(edges) < CYCLES + 1:
         raise stream.MeasureError(f"{len(edges)} clock edges after reset, {CYCLES + 1} needed")
     edges = edges[:CYCLES + 1]
-    levels = stream.sample(time, traces["v(y)"], edges[:CYCLES] + SAMPLE_AFTER_EDGE)
+    levels = stream.sample(time, wave["y"], edges[:CYCLES] + SAMPLE_AFTER_EDGE)
     bits = stream.bits(levels, 0.3 * vdd, 0.7 * vdd)
-    falls = stream.falling_edges(time, traces["v(clk)"], half, after=edges[0])[:CYCLES]
-    states = np.concatenate([stream.sample(time, traces[probe], edges[1:] - STATE_BEFORE_EDGE),
-                             stream.sample(time, traces[probe], falls - STATE_BEFORE_EDGE)])
+    falls = stream.falling_edges(time, wave["clock"], half, after=edges[0])[:CYCLES]
+    states = np.concatenate([stream.sample(time, wave["o1"], edges[1:] - STATE_BEFORE_EDGE),
+                             stream.sample(time, wave["o1"], falls - STATE_BEFORE_EDGE)])
     low, high = stream.extremes(states)
-    idd = -stream.mean(time, traces["i(vsupply)"], edges[0], edges[-1])
-    return {"count": stream.count_ones(bits, CYCLES), "idd_ua": idd * 1e6, "vo1_min": low, "vo1_max": high}, bits
+
+    strobes = stream.rising_edges(time, wave["strobe"], half, after=released[0])
+    first = np.searchsorted(strobes, edges[:CYCLES])
+    if np.any(first >= len(strobes)) or np.any(strobes[np.minimum(first, len(strobes) - 1)] >= edges[1:]):
+        raise stream.MeasureError("a cycle without a comparator strobe")
+    inputs = stream.sample(time, wave["o2"] - wave["vcmo"], strobes[first] - INPUT_BEFORE_STROBE)
+    errors = stream.wrong_decisions(bits[1:], inputs[1:], margin)
+
+    idd = -stream.mean(time, wave["supply"], edges[0], edges[-1])
+    iref = -stream.mean(time, wave["reference"], edges[0], edges[-1])
+    figures = {"count": stream.count_ones(bits, CYCLES), "idd_ua": idd * 1e6, "iref_ua": iref * 1e6,
+               "vo1_min": low, "vo1_max": high, "decision_errors": errors}
+    return figures, bits
 
 
 def main(argv=None):

@@ -45,6 +45,16 @@ def count_ones(stream, cycles):
     return int(stream[:cycles].sum())
 
 
+def wrong_decisions(bits, inputs, margin):
+    """Decisions against the sign of the comparator input, where the input is further than the margin from zero."""
+    bits, inputs = np.asarray(bits), np.asarray(inputs, dtype=float)
+    if bits.shape != inputs.shape or bits.size == 0:
+        raise MeasureError(f"{bits.size} decisions against {inputs.size} inputs")
+    if not np.all(np.isfinite(inputs)):
+        raise MeasureError("comparator inputs that are not finite")
+    return int(np.sum(((bits == 1) & (inputs < -margin)) | ((bits == 0) & (inputs > margin))))
+
+
 def mean(time, wave, start, stop):
     """Time average of a wave between two instants, by the trapezoid rule."""
     if not time[0] <= start < stop <= time[-1]:

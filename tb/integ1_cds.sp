@@ -9,7 +9,9 @@ rclock clk_source clk 50
 vreset rst 0 pwl(0 {vdd} 30.5u {vdd} 30.502u 0)
 
 * decisions forced to 1, 0, 1, 0 from the cycle that starts at 33 us
-vdecide decide_source 0 pulse(0 {vdd} 12u 2n 2n 1.998u 4u)
+* They change 6 ns after the clock rises, about when the comparator would. Changed at the falling edge, a
+* decision could race through the y register while its clocks are skewed.
+vdecide decide_source 0 pulse(0 {vdd} 13.006u 2n 2n 1.998u 4u)
 rdecide decide_source decide 1k
 xclock clk rst decide p1 p1b p1e p2 p2b p2e st h1 h2 u1 u1b l1 u2 u2b l2 rs rsb y yp vdd 0 clockgen
 cload_p1 p1 0 40f

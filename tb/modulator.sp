@@ -27,9 +27,14 @@ ccablec sc 0 10p
 xdut vdd 0 vref clk rst test tsel s1 s2 sc y moorc
 xload y 0 0 vdd vdd ybar sky130_fd_sc_hd__inv_1
 
+* device bypass saves a fifth of the run time. The looser truncation tolerance tried with it (trtol = 14)
+* flipped decisions of up to 360 mV at ss_cold, which decision_errors caught.
+.option bypass=1
+
 .control
-save v(clk) v(rst) v(y) v(xdut.xfront.o1) i(vsupply)
+save v(clk) v(rst) v(y) v(xdut.xfront.o1) v(xdut.o2) v(xdut.vcmo) v(xdut.st) i(vsupply) i(vreference)
 tran 20n 543.5u
-write modulator.raw v(clk) v(rst) v(y) v(xdut.xfront.o1) i(vsupply)
+rusage all
+write modulator.raw v(clk) v(rst) v(y) v(xdut.xfront.o1) v(xdut.o2) v(xdut.vcmo) v(xdut.st) i(vsupply) i(vreference)
 .endc
 .end

@@ -12,23 +12,39 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 
 
+KNOWN = {"clock": "v(clk)", "reset": "v(rst)", "y": "v(y)", "o1": "v(o1)", "o2": "v(o2)", "vcmo": "v(vcmo)",
+         "strobe": "v(st)", "supply": "i(vsupply)", "reference": "i(vreference)"}
+
+# comparator inputs that disagree with y: in the cycle that reset holds (not judged), 30 mV (judged wrong),
+# and 2 mV (inside the margin)
+PLANTED = {1: -0.05, 101: -0.03, 151: 0.002}
+
+
 def known_deck(bits):
-    """A deck whose y carries the given bits, one each 2 us from 8 us, changing while clk is low, and whose other traces are known."""
-    points = ["0 0"]
+    """A deck whose y carries the given bits, one each 2 us from 8 us, changing while clk is low, and whose
+    other traces are known: o2 - vcmo is 20 mV of the sign of y but for the planted cycles."""
+    points, inputs = ["0 0"], ["0 0.9"]
     for index, bit in enumerate(bits):
         start, level = 8e-6 + 2e-6 * index, VDD * int(bit)
+        input_level = 0.9 + PLANTED.get(index, 0.02 if bit == "1" else -0.02)
         points += [f"{start + 1e-9:.9g} {level}", f"{start + 2e-6:.9g} {level}"]
+        inputs += [f"{start + 1e-9:.9g} {input_level:.4f}", f"{start + 2e-6:.9g} {input_level:.4f}"]
     return "\n".join([
         "* known stream",
         f"vsupply vdd 0 {VDD}",
         "rload vdd 0 6k",
+        "vreference vref 0 1.2",
+        "rreference vref 0 12k",
         f"vclock clk 0 pulse(0 {VDD} 1u 2n 2n 998n 2u)",
+        f"vstrobe st 0 pulse(0 {VDD} 1.008u 0.5n 0.5n 990n 2u)",
         f"vreset rst 0 pwl(0 {VDD} 10.5u {VDD} 10.502u 0)",
         "vy y 0 pwl(" + " ".join(points) + ")",
+        "vcommon vcmo 0 0.9",
+        "vsecond o2 0 pwl(" + " ".join(inputs) + ")",
         "vfirst o1 0 pwl(0 0.9 100u 0.9 100.001u 1.25 104u 1.25 104.001u 0.9 200u 0.9 200.001u 0.55 204u 0.55 204.001u 0.9)",
         ".control",
         "tran 20n 530u",
-        "write known.raw v(clk) v(rst) v(y) v(o1) i(vsupply)",
+        "write known.raw " + " ".join(KNOWN.values()),
         ".endc",
         ".end",
     ]) + "\n"
@@ -48,10 +64,12 @@ def known_raw(tmp_path_factory):
 def test_known_stream_gives_exact_figures(known_raw):
     # the window holds a 0, then 85 times 110: 170 ones; the bits just outside it are ones, so a window
     # shifted by one cycle or read after the falling edge counts 171, and an inverted y counts 86
-    figures, bits = measure(known_raw, VDD, probe="v(o1)")
+    figures, bits = measure(known_raw, VDD, traces=KNOWN)
     assert figures["count"] == 170
     assert len(bits) == 256 and bits[0] == 0 and bits[-1] == 0
     assert figures["idd_ua"] == pytest.approx(300, rel=1e-3)
+    assert figures["iref_ua"] == pytest.approx(100, rel=1e-3)
+    assert figures["decision_errors"] == 1
     assert figures["vo1_min"] == pytest.approx(0.55, abs=1e-6)
     assert figures["vo1_max"] == pytest.approx(1.25, abs=1e-6)
 
@@ -61,7 +79,7 @@ def test_truncated_raw_fails(known_raw, tmp_path):
     data = known_raw.read_bytes()
     cut.write_bytes(data[: len(data) // 2])
     with pytest.raises(rawfile.RawFileError):
-        measure(cut, VDD, probe="v(o1)")
+        measure(cut, VDD, traces=KNOWN)
 
 
 def test_raw_cut_in_its_header_fails(known_raw, tmp_path):
@@ -74,6 +92,22 @@ def test_raw_cut_in_its_header_fails(known_raw, tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(rawfile.RawFileError):
         measure(tmp_path / "absent.raw", VDD)
+
+
+def test_margin_decides_which_decisions_count(known_raw):
+    # a margin under 2 mV also judges the planted 2 mV cycle; one over 30 mV judges none
+    assert measure(known_raw, VDD, traces=KNOWN, margin=1e-3)[0]["decision_errors"] == 2
+    assert measure(known_raw, VDD, traces=KNOWN, margin=0.04)[0]["decision_errors"] == 0
+
+
+def test_wrong_decisions_of_known_inputs():
+    bits = [1, 0, 1, 0, 1]
+    assert stream.wrong_decisions(bits, [0.02, -0.02, -0.03, 0.004, 0.0], 5e-3) == 1
+    assert stream.wrong_decisions(bits, [-0.02, 0.02, 0.03, -0.004, -0.01], 5e-3) == 3
+    with pytest.raises(stream.MeasureError):
+        stream.wrong_decisions(bits, [0.02, -0.02], 5e-3)
+    with pytest.raises(stream.MeasureError):
+        stream.wrong_decisions(bits, [0.02, -0.02, float("nan"), 0.0, 0.0], 5e-3)
 
 
 def test_missing_trace_fails(known_raw):

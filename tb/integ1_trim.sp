@@ -1,0 +1,58 @@
+* first integrator, charge error with the sensor and its cable less that with the equal test pair
+.include ../circuits/integ1.spice
+.include ../circuits/integ2.spice
+.include ../circuits/moorc.spice
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vreference vref_source 0 pwl(0 0 10u {vref})
+rreference vref_source vref 50
+vclock clk_source 0 pulse(0 {vdd} 11u 2n 2n 998n 2u)
+rclock clk_source clk 50
+vreset rst 0 pwl(0 {vdd} 30.5u {vdd} 30.502u 0)
+vhigh high 0 {vdd}
+
+* decisions forced to 1, 0, 1, 0 from the cycle that starts at 33 us
+* They change 6 ns after the clock rises, about when the comparator would. Changed at the falling edge, a
+* decision could race through the y register while its clocks are skewed.
+vdecide decide_source 0 pulse(0 {vdd} 13.006u 2n 2n 1.998u 4u)
+rdecide decide_source decide 1k
+
+* equal test pair, with the sensor pins left open
+xtest vdd 0 vref clk rst high 0 s1t s2t sct decide o2t vcmot stt yt moorc_frontend
+xtestq o2t vcmot stt qt qbt vdd 0 comparator
+ctestpin1 s1t 0 10p
+ctestpin2 s2t 0 10p
+ctestpinc sct 0 10p
+
+* equal sensor pair with cable, for the difference that a trim read in test mode leaves
+xsensor vdd 0 vref clk rst 0 0 s1s s2s scs decide o2s vcmos sts ys moorc_frontend
+xsensorq o2s vcmos sts qs qbs vdd 0 comparator
+csensor1 s1s scs 5p
+csensor2 s2s scs 5p
+ccable1 s1s 0 10p
+ccable2 s2s 0 10p
+ccablec scs 0 10p
+
+.control
+save v(xtest.o1) v(xsensor.o1)
+tran 20n 82u
+
+* states at the end of phase 2, from the cycle that starts at 39 us, over 10 pairs of cycles
+meas tran test_first find v(xtest.o1) at=40.998u
+meas tran test_second find v(xtest.o1) at=42.998u
+meas tran test_third find v(xtest.o1) at=44.998u
+meas tran test_last find v(xtest.o1) at=80.998u
+meas tran sensor_first find v(xsensor.o1) at=40.998u
+meas tran sensor_second find v(xsensor.o1) at=42.998u
+meas tran sensor_third find v(xsensor.o1) at=44.998u
+meas tran sensor_last find v(xsensor.o1) at=80.998u
+
+* charge per cycle as a share of vref*(c1+c2): drift per pair over twice the sum of the two steps
+let test_steps = abs(test_second - test_first) + abs(test_third - test_second)
+let sensor_steps = abs(sensor_second - sensor_first) + abs(sensor_third - sensor_second)
+let charge_error_pct = 100 * (test_last - test_first) / 10 / (2 * test_steps)
+let charge_error_sensor_pct = 100 * (sensor_last - sensor_first) / 10 / (2 * sensor_steps)
+let trim_residual_pct = charge_error_sensor_pct - charge_error_pct
+print charge_error_pct charge_error_sensor_pct trim_residual_pct
+.endc
+.end
