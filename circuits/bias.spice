@@ -94,4 +94,33 @@ XCG3 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XCG4 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XCG5 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 
+* estimated wire loads
+Cwire_vn vn vss 20f
+Cwire_vp vp vss 20f
+Cwire_m2d m2d vss 3f
+Cwire_rs rs vss 3f
+Cwire_x x vss 2f
+Cwire_y y vss 2f
+Cwire_ri1 ri1 vss 2f
+Cwire_ri2 ri2 vss 2f
+Cwire_ri3 ri3 vss 2f
+Cwire_ri4 ri4 vss 2f
+Cwire_ri5 ri5 vss 2f
+Cwire_ri6 ri6 vss 2f
+Cwire_vcmiref vcmiref vss 5f
+Cwire_ri8 ri8 vss 2f
+Cwire_ri9 ri9 vss 2f
+Cwire_tailu tailu vss 3f
+Cwire_nq nq vss 3f
+Cwire_ro1 ro1 vss 2f
+Cwire_ro2 ro2 vss 2f
+Cwire_ro3 ro3 vss 2f
+Cwire_ro4 ro4 vss 2f
+Cwire_ro6 ro6 vss 2f
+Cwire_ro7 ro7 vss 2f
+Cwire_ro8 ro8 vss 2f
+Cwire_ro9 ro9 vss 2f
+Cwire_tail tail vss 5f
+Cwire_nd nd vss 3f
+
 .ends bias

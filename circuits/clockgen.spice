@@ -171,4 +171,52 @@ Xu2b u2x u2b vdd vss clockgen_inv wn=1.5 wp=3.5
 Xl2n late2 yrb late1 l2n vdd vss clockgen_aoi21
 Xl2 l2n l2 vdd vss clockgen_inv wn=1 wp=2.5
 
+* estimated wire loads
+Cwire_clkb clkb vss 5f
+Cwire_clkt clkt vss 3f
+Cwire_phase1 phase1 vss 2f
+Cwire_early1b early1b vss 3f
+Cwire_early1 early1 vss 8f
+Cwire_lag1a lag1a vss 2f
+Cwire_lag1 lag1 vss 2f
+Cwire_late1b late1b vss 3f
+Cwire_late1 late1 vss 10f
+Cwire_phase2 phase2 vss 2f
+Cwire_early2b early2b vss 3f
+Cwire_early2 early2 vss 8f
+Cwire_lag2a lag2a vss 2f
+Cwire_lag2 lag2 vss 2f
+Cwire_late2b late2b vss 3f
+Cwire_late2 late2 vss 10f
+Cwire_strobe strobe vss 2f
+Cwire_strobeb strobeb vss 3f
+Cwire_ydelay1 ydelay1 vss 2f
+Cwire_ydelay2 ydelay2 vss 2f
+Cwire_ydelay3 ydelay3 vss 2f
+Cwire_yclkb yclkb vss 10f
+Cwire_yclk yclk vss 10f
+Cwire_rdelay1 rdelay1 vss 2f
+Cwire_release1 release1 vss 3f
+Cwire_rdelay2 rdelay2 vss 2f
+Cwire_rdelay3 rdelay3 vss 2f
+Cwire_rdelay4 rdelay4 vss 2f
+Cwire_release2 release2 vss 5f
+Cwire_rstb rstb vss 5f
+Cwire_rsq rsq vss 3f
+Cwire_rsqb rsqb vss 2f
+Cwire_yd yd vss 2f
+Cwire_yq yq vss 5f
+Cwire_ypd ypd vss 2f
+Cwire_ypq ypq vss 3f
+Cwire_h1n h1n vss 2f
+Cwire_h2n h2n vss 2f
+Cwire_u1n u1n vss 3f
+Cwire_u1x u1x vss 2f
+Cwire_l1n l1n vss 2f
+Cwire_yr yr vss 3f
+Cwire_yrb yrb vss 3f
+Cwire_u2n u2n vss 3f
+Cwire_u2x u2x vss 2f
+Cwire_l2n l2n vss 2f
+
 .ends clockgen

@@ -66,6 +66,20 @@ Xunit12g c1 t12 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xunit12h c1 t12 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xunit12i c1 t12 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 
+* estimated wire loads
+Cwire_c0 c0 vss 30f
+Cwire_c1 c1 vss 30f
+Cwire_t01 t01 vss 20f
+Cwire_t02 t02 vss 20f
+Cwire_t11 t11 vss 20f
+Cwire_t12 t12 vss 20f
+Cwire_testb testb vss 10f
+Cwire_tselb tselb vss 5f
+Cwire_sel0 sel0 vss 10f
+Cwire_sel1 sel1 vss 10f
+Cwire_sel0b sel0b vss 10f
+Cwire_sel1b sel1b vss 10f
+
 .ends testcaps
 
 .subckt testcaps_inv out in vdd vss

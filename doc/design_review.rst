@@ -103,3 +103,83 @@ with the shortest run that shows it.
      - The gain pair is C1 = 5 pF and C2 = 4.5 pF, so it reads 121.3 over 256 cycles. The tester procedure must
        use the same value when it is written.
      - bench testmode_gain, row count_gain_pair (121.3 +-3)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and as waveforms of its whole runs, and the revised plan (drawn core, pattern
+bench, run-time budgets, model inputs and trim) was reviewed once more. Each finding has a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 40 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RV-1
+     - Whole runs made 12 to 28 wrong decisions in 256, some with 20 to 117 mV of input, while the comparator
+       alone decided right. A comparator driven by ideal inputs of 19 mV with the clock generator showed the
+       cause: ngspice took one step of about 0.4 ns across the strobe edge and the regeneration, longer than
+       the latch time constant, and the step flipped the sign of the latch (24 wrong in 47 decisions).
+     - misses a row
+     - Each latch node of the comparator carries an 11 fF MIM capacitor, which sets the regeneration time
+       constant near 0.1 ns, and every run integrates with gear. The whole runs check each registered decision
+       against the sign of o2 - vcmo 2 ns before its strobe, beyond a margin of 10 mV, which is the kickback
+       that the comparator puts on o2 (5 to 10 mV, median over the whole runs).
+     - modulator, testmode and testmode_gain print decision_errors; rows decisions, decisions_test and
+       decisions_gain_pair hold it at 0
+   * - RV-2
+     - CI cost 308 core-minutes and 40 minutes on 8 cores.
+     - margin
+     - See the cost table in the design notes. The time points of a whole run sit almost all at the clock
+       edges, where the clock generator and the comparator switch; the gear method without the tight charge
+       tolerance halves them. The 20 mismatch samples of integ1_charge run the test pair alone, and the
+       trim residual moved to its own bench (integ1_trim) at the four corners.
+     - design notes, cost table; runtime in signoff/pending while over
+   * - RV-3
+     - An alternating pattern cannot show an error that depends on the history of y.
+     - margin
+     - Bench integ1_pattern: periodic decisions of mean 0.4 and 0.6 on 6:4 and 4:6 pF sensors.
+     - integ1_pattern at every corner, rows pattern_trim_040 and pattern_trim_060; make mc
+   * - RV-4
+     - bias_startup loaded the bias with regular-threshold PMOS diodes, not with its real next stages.
+     - margin
+     - The bench loads ib1 and ib2 with an ota_ab each and the reference taps with their plate loads.
+     - bias_startup
+   * - RV-5
+     - The current drawn from vref was not reported, and only tt is a row for the supply current.
+     - margin
+     - The whole runs print iref_ua beside idd_ua; the README gives both at every corner.
+     - modulator
+   * - RV-6
+     - Only integ1, integ2 and the top level carried estimated wire loads.
+     - margin
+     - Estimated wire loads on the internal nets of comparator, clockgen, bias and testcaps. The OTA is drawn as
+       its own cell and simulated from its extraction in both integrators.
+     - every bench; signoff/ota_ab.toml
+   * - DR-8
+     - With the loop broken only between the OTA output and o1 of a drawn core, node a has no DC path and the
+       OTA rails.
+     - blocks a row
+     - integ1 has the OTA output and inverting input and the network's o1 and a as four pins, joined in pairs one
+       level up. ota1_loop breaks the loop at those pins and closes it for DC from the OTA output to its
+       inverting input, shifted by vcmo - vcmi.
+     - ota1_loop on the extracted core at every corner, row o1_rest (o1 within 20 mV of vcmo)
+   * - DR-9
+     - sinc2 cannot drop valid after a change of test or tsel.
+     - misses a row
+     - Not built yet: the decimator is later work.
+     - pending item decimator
+   * - DR-10
+     - The 256-cycle agreement cannot see a model error below about 0.8 % of full scale.
+     - margin
+     - Not built yet: the model is later work and takes integ1_pattern as its check.
+     - pending item model
+   * - DR-11
+     - integ1_step forced 1, 0, 1, 0, which never kicks vcmg.
+     - margin
+     - integ1_step forces 1, 1, 0, 0 and reports the slowest of the four kinds of step and each signed residue.
+     - integ1_step at every corner
