@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built: what failed, why, what was changed, and the run
-that showed it. Runs named "scratch" were plain ngspice decks outside the repository; the others are benches of
-``signoff/moorc.toml`` run with ``signoff sim`` on the schematic.
+Each entry is a failure met while the design was built: what failed, why, what was changed, and the run that
+showed it. Runs named "scratch" were plain ngspice decks outside the repository; the others are benches of
+``signoff/moorc.toml`` run with ``signoff sim``, on the schematic in the first cut and with the drawn core's
+extraction since.
 
 OTA
 ---
@@ -103,9 +104,147 @@ Integrators and the modulator
   closes a second loop, so the phase started near -180 degrees. They now sweep from 10 Hz with 1e15 H. Bench
   ota1_loop at tt.
 
+Layout
+------
+
+* OTA: the first extraction found 61 nets against 12, because the met1 strips of the bias row stopped 0.06 um
+  short of the source bus. The bus now overlaps them. ``signoff extract signoff/ota_ab.toml ota_ab``.
+* OTA: the first DRC run found 692 gate contacts 0.215 um from p diffusion (0.235 um needed), contacts in the tap
+  ring corners without 0.12 um of tap around them, mcons on the resistor heads with no met1 enclosure, a via2
+  column that started below its met2 strap, and a tap strip without met1 over its mcons. Each was moved or
+  covered. ``signoff run signoff/ota_ab.toml --only drc``.
+* Core: vcmg was shorted to vss through the guard ring's met1 under the hold switch, and the local inverter's
+  supply columns stopped short of the rings. ``signoff extract signoff/integ1.toml integ1``.
+* Core: DRC found npc spaced 0.25 um between the low-threshold and regular drive rows, a via beside the o1
+  turn-in, the rs and rsb pins 0.1 um apart and two overlapping via2 on the rsb line. The rows were spread, the
+  via moved, the pins narrowed and a row moved up 1 um. ``signoff run signoff/integ1.toml --only drc``.
+* Core: the h1 and h2 rows of the channel, 0.4 um apart, coupled 10.7 fF. With p1e between them at 0.9 um
+  spacing they couple 5.5 fF. ``signoff extract signoff/integ1.toml integ1``.
+* Magic counts metal 4 over a capm as wiring capacitance between the plates, about 0.29 fF/um2 on top of the
+  device model: 94.5 fF on the OTA's Miller capacitor (4 %, about 1 degree of ota2_pm) and 130 fF on Cf1 (0.4 %).
+  The capm shields that area, so the extraction errs towards larger capacitors. It was left as extracted.
+
+First integrator benches
+------------------------
+
+* A three-sample Aitken limit read the steady drift that rides on the settling tail at the hot corners as a slow
+  tail, about -2000 ppm of residue at ff_hot. integ1_step now fits four samples 150 ns apart with a geometric
+  tail plus a constant drift, and reads a tail ratio above 0.8 as drift. Bench integ1_step at ff_hot.
+* At ss_hot and ff_hot o1 drifts by 180 to 340 uV/us through phase 2. The common nodes c0 and c1 of the test
+  pairs that are not selected float near 0 V, and the switches XMcom0 and XMcom1, with their gates at 0 V, leak
+  from the common plate into them. Starting c0, c1 and the open sc pin at 0.3 of vdd moved the 0.4 pattern
+  figure at ss_hot from +0.032 % to -0.006 % (scratch, on the extraction before the finger merge). No row fails,
+  and the leak stays in the design for now: the figures of integ1_step and integ1_pattern at the hot corners
+  carry it. Holding the common node of a pair that is not selected at the common-plate level would remove it.
+* With the real reset load (Cf1 on vcmo), vcmo needs about 55 us to come within 5 mV at every corner, and at tt
+  it is 25 mV low when reset ends at 30.5 us. No row covers it, and the counts are met. A top decoupling
+  capacitor about 12 pF larger than the bottom one brought it to 13 us at tt in a scratch run. Bench
+  bias_startup, which now prints the settling time of each reference.
+* With gear and the default charge tolerance, one integ1_pattern run in 21 lost 4.2 mV of o1 in a single
+  cycle (mismatch sample 16, before the finger merge: pattern_060_trim +0.139 %). The same sample with
+  chgtol = 1e-18 gave +0.0089 %, at 3.4 times the run time. After the merge, sample 10 of make mc showed the same
+  kind of upset (-0.043 %, inside the row). integ1_pattern prints the spread of its five period changes
+  (pattern_040_spread_uv, pattern_060_spread_uv): about 0.1 to 0.4 mV normally and several mV after an upset.
+  CI runs the pattern bench at the four corners, without mismatch.
+
+Decisions of the whole runs
+---------------------------
+
+* The whole runs of the first cut made wrong decisions of up to 117 mV while the comparator alone decided right.
+  A scratch deck of the comparator with the clock generator and ideal inputs of +-19 mV made 24 wrong decisions
+  in 47 at tt. Its waveforms showed the cause: ngspice took one step of about 0.4 ns across the strobe edge, and
+  in it the tail, both integration nodes and the latch moved by more than a volt. A step longer than the latch
+  time constant flips the sign of the regeneration in any implicit method, and the step control did not refuse
+  it. A charge tolerance of 1e-20 left 3 wrong decisions, gear 1, reltol = 1e-4 1 at 5.4 times the time points,
+  and 10 fF of ideal load on the latch nodes 1. Each latch node now carries an 11 fF MIM capacitor, which puts
+  the regeneration time constant near 0.1 ns, and every bench integrates with gear. The same deck at +-2 mV
+  then decided every input right at tt, ss_cold and ff_hot (bench comparator_decide in tb/crossings.toml).
+* With those capacitors the whole runs still read positive inputs of up to 8.6 mV as 0. The comparator's kickback
+  pulls o2 down by 5 to 10 mV in the first nanosecond after the strobe (median over the whole runs at tt, ss_hot
+  and ff_hot), while vcmo, on its large decoupling, moves by less than 0.1 mV. decision_errors therefore judges
+  only inputs beyond 10 mV. Benches modulator at tt, ss_hot and ff_hot.
+* A truncation tolerance of trtol = 14 in the whole runs cut the time points by a third, but at ss_cold it gave
+  11 wrong decisions, up to 364 mV, and a Vo1 range of 0.29 to 1.47 V; trtol = 14 without device bypass did the
+  same (up to 258 mV). Twice that tolerance flipped 30 mV decisions at tt. The whole runs keep the default
+  tolerance and use device bypass alone, which gave no wrong decision beyond 1.2 mV at ss_cold. Bench modulator
+  at every corner and scratch copies of the ss_cold deck.
+* After the clock generator got its wire loads, integ1_charge read 2.49 % at tt. The forced decision changed at
+  the falling clock edge, just as yclk fell, and while yclkb led yclk both pass gates of the y register were open,
+  so one decision raced through and the alternating pattern lost a cycle. The comparator changes q only after its
+  strobe, so the real loop never does this. The forced decisions of integ1_charge, integ1_trim, integ1_cds and
+  integ1_step now change 6 ns after the clock rises, and integ1_charge reads -0.023 % at tt. Bench integ1_charge
+  at tt and a scratch copy that saved the phases.
+
 Simulation time
 ---------------
 
-One whole-modulator run at tt (256 cycles after a 10 us ramp and 20 us of reset, schematic) took 11.2 core-minutes
-with chgtol = 1e-18, against the 7 core-minutes that the plan allows once the core is extracted. The tighter charge
-tolerance costs about 1.6 times. Bench modulator at tt, on a machine that was running two other simulations.
+* One whole-modulator run at tt (256 cycles after a 10 us ramp and 20 us of reset, schematic) took 11.2
+  core-minutes with chgtol = 1e-18 in the first cut. Of its time points, about 85 % sat in the 50 ns after each
+  clock edge, where the clock generator and the comparator switch, with steps down to 0.5 ps that the tight charge
+  tolerance forced; the rest of each phase ran at the 20 ns maximum step. Scratch profile of a 70 us run at tt:
+  19,200 accepted and 5,700 rejected points, 84,000 iterations, 72 % of the time in device evaluation.
+* Gear with the default charge tolerance took 9,700 points for the same 70 us (scratch), and a whole run 92,000
+  points, about 350 a cycle.
+* Magic extracts every finger as a device of its own, which took the whole modulator from about 380 to 625
+  transistors. make core merges the fingers of each extracted device (python3 -m moorc.fingers), and the benches
+  simulate the merged netlists. The first integrator's phase margin moved from 77.40 to 77.76 degrees at tt with
+  the merge (bench ota1_loop), because the model treats nf fingers a little differently from separate devices.
+
+CI cost
+-------
+
+Core-minutes of each CI job. The first cut's figures are from its clean-clone CI, which gave them only for the
+whole runs and integ1_charge. The figures of this design are the wall time of each run in the local
+``make test`` before the last commit, on 8 cores shared by up to ten simulations, so they bound the core time
+from above. That run took 155 core-minutes by ``time`` and 25.5 minutes. The whole runs took 7.6 minutes alone
+(testmode_gain, which ran last) and 12 to 15 when the machine was full. integ1_charge and integ1_trim were
+shortened from 10 to 6 pairs of cycles after that run, and their last column is from single runs at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Runs
+     - First cut
+     - Local make test
+     - After shortening
+   * - modulator, testmode, testmode_gain
+     - 12, now 9 (testmode_gain at tt)
+     - 153
+     - 112.2
+     - 112.2
+   * - integ1_charge (20 mismatch samples at tt)
+     - 24, now 20
+     - 141
+     - 33.8
+     - 20
+   * - integ1_trim
+     - 4 (new)
+     -
+     - 17.3
+     - 12
+   * - integ1_pattern
+     - 4 (new)
+     -
+     - 6.2
+     - 6.2
+   * - integ1_step, integ1_cds, clockgen_timing
+     - 12
+     -
+     - 12.7
+     - 12.7
+   * - ota1_loop, ota2_loop, bias_startup, bias fault
+     - 16
+     -
+     - 0.3
+     - 0.3
+   * - pytest, make core, signoff/ota_ab.toml and signoff/integ1.toml
+     - 
+     -
+     - about 2
+     - about 2
+   * - total
+     -
+     - 308
+     - 155 (time), 184 (sum of wall times)
+     - about 165 (sum of wall times)

@@ -134,10 +134,11 @@ bench, run-time budgets, model inputs and trim) was reviewed once more. Each fin
    * - RV-2
      - CI cost 308 core-minutes and 40 minutes on 8 cores.
      - margin
-     - See the cost table in the design notes. The time points of a whole run sit almost all at the clock
-       edges, where the clock generator and the comparator switch; the gear method without the tight charge
-       tolerance halves them. The 20 mismatch samples of integ1_charge run the test pair alone, and the
-       trim residual moved to its own bench (integ1_trim) at the four corners.
+     - Nearly all time points of a whole run sat in the 50 ns after each clock edge, with steps down to 0.5 ps
+       forced by the tight charge tolerance. Gear with the default tolerance halves them. The extracted fingers
+       are merged into one device each. The 20 mismatch samples of integ1_charge run the test pair alone, the
+       trim residual has its own bench (integ1_trim) at the four corners, both read 6 pairs of cycles, and the
+       gain pair is run at tt alone. See the cost table in the design notes.
      - design notes, cost table; runtime in signoff/pending while over
    * - RV-3
      - An alternating pattern cannot show an error that depends on the history of y.

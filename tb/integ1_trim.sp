@@ -35,23 +35,23 @@ ccablec scs 0 10p
 
 .control
 save v(xtest.o1) v(xsensor.o1)
-tran 20n 82u
+tran 20n 66u
 
-* states at the end of phase 2, from the cycle that starts at 39 us, over 10 pairs of cycles
+* states at the end of phase 2, from the cycle that starts at 39 us, over 6 pairs of cycles
 meas tran test_first find v(xtest.o1) at=40.998u
 meas tran test_second find v(xtest.o1) at=42.998u
 meas tran test_third find v(xtest.o1) at=44.998u
-meas tran test_last find v(xtest.o1) at=80.998u
+meas tran test_last find v(xtest.o1) at=64.998u
 meas tran sensor_first find v(xsensor.o1) at=40.998u
 meas tran sensor_second find v(xsensor.o1) at=42.998u
 meas tran sensor_third find v(xsensor.o1) at=44.998u
-meas tran sensor_last find v(xsensor.o1) at=80.998u
+meas tran sensor_last find v(xsensor.o1) at=64.998u
 
 * charge per cycle as a share of vref*(c1+c2): drift per pair over twice the sum of the two steps
 let test_steps = abs(test_second - test_first) + abs(test_third - test_second)
 let sensor_steps = abs(sensor_second - sensor_first) + abs(sensor_third - sensor_second)
-let charge_error_pct = 100 * (test_last - test_first) / 10 / (2 * test_steps)
-let charge_error_sensor_pct = 100 * (sensor_last - sensor_first) / 10 / (2 * sensor_steps)
+let charge_error_pct = 100 * (test_last - test_first) / 6 / (2 * test_steps)
+let charge_error_sensor_pct = 100 * (sensor_last - sensor_first) / 6 / (2 * sensor_steps)
 let trim_residual_pct = charge_error_sensor_pct - charge_error_pct
 print charge_error_pct charge_error_sensor_pct trim_residual_pct
 .endc

@@ -20,61 +20,91 @@ finite-gain error on the sensor's common plate.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/moorc.toml` of the first cut, on the schematic (no block is
-drawn yet), at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C). The worst corner is named. Rows that the specification states with the extracted core are met on
-the schematic only, and stay open until the core is drawn.
+Every figure below comes from one `signoff run signoff/moorc.toml` (the local run of `make test` before the last
+commit), at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+(1.98 V, 125 C), with the drawn first integrator and OTA simulated from their extractions and the other blocks
+as schematics with estimated wire loads. The worst corner is named. The charge benches were shortened from 10 to
+6 pairs of cycles after that run; their figures at tt moved by less than 0.005 %.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| 256-cycle count, ratio 0.45 | 112.2 to 118.2 | 115 to 116 | all corners | schematic |
-| 256-cycle count, test mode, equal pair | 125 to 131 | 128 | all corners | schematic |
-| 256-cycle count, test mode, gain pair (C1 5 pF, C2 4.5 pF) | 118.3 to 124.3 | 121 to 122 | all corners | schematic |
-| supply current, tt | 500 uA or less | 301.5 uA | tt | schematic |
-| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.024 to -0.010 % | tt | schematic |
-| charge error left by a test-mode trim | +-0.1 % (own row) | -0.015 to -0.007 % | ss_cold | schematic |
-| first OTA DC gain in its integrator | 66 dB or more | 76.0 to 80.6 dB | ff_hot | schematic |
-| first integrator phase margin | 55 deg or more | 77.9 to 78.9 deg | ss_hot | schematic |
-| first integrator settling, 0.05 %, 6 pF | 0.9 us or less | 0.25 to 0.56 us | ff_hot | schematic |
-| second integrator phase margin | 55 deg or more | 88.8 to 90.3 deg | ff_hot | schematic |
-| bias start-up from a 10 us ramp | 20 us or less | 7.0 to 10.4 us | ss_cold | schematic |
-| improved CDS, o1 change seen by the floating capacitor, one against two | 2 or more (own row, 3 in theory) | 2.96 to 3.06 | ss_cold | schematic |
+| 256-cycle count, ratio 0.45 | 112.2 to 118.2 | 115 to 116 | all corners | extracted core |
+| 256-cycle count, test mode, equal pair | 125 to 131 | 128 | all corners | extracted core |
+| 256-cycle count, test mode, gain pair (C1 5 pF, C2 4.5 pF) | 118.3 to 124.3 (own row, tt) | 122 | tt | extracted core |
+| wrong decisions beyond 10 mV, whole runs | 0 (own rows) | 0 | all runs | extracted core |
+| supply current, tt | 500 uA or less | 301.8 uA | tt | extracted core |
+| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.031 to -0.015 % | tt sample 14 | extracted core |
+| charge error left by a test-mode trim | +-0.1 % (own row) | -0.016 to -0.002 % | ss_cold | extracted core |
+| charge error at ratio 0.40 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.013 to 0.043 % | ss_hot | extracted core |
+| charge error at ratio 0.60 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.008 to 0.040 % | ss_hot | extracted core |
+| first OTA DC gain in its integrator | 66 dB or more | 76.2 to 80.1 dB | ff_hot | extracted core |
+| first integrator phase margin | 55 deg or more | 74.9 to 77.8 deg | ss_cold | extracted core |
+| o1 less vcmo at the loop bench's operating point | +-20 mV (own row) | -0.39 to 0.11 mV | ff_hot | extracted core |
+| first integrator settling, 0.05 %, 6 pF, slowest of four kinds of step | 0.9 us or less | 0.38 to 0.67 us | ss_hot | extracted core |
+| second integrator phase margin | 55 deg or more | 88.5 to 89.9 deg | ff_hot | extracted OTA |
+| bias start-up from a 10 us ramp | 20 us or less | 4.8 to 10.1 us | ss_cold | schematic |
+| improved CDS, o1 change seen by the floating capacitor, one against two | 2 or more (own row, 3 in theory) | 2.96 to 3.05 | ss_cold | extracted core |
 | ratio error after trim, model | +-0.1 %FS | not built yet | | model |
 | model against transistors, count | +-2 | not built yet | | model |
 | decimator bench, reset test, slack, violations | | not built yet | | RTL |
 
-Vo1 stays between 0.45 V and 1.39 V in the whole-modulator runs, within vcmo +-0.5 V at every corner. The clock
-generator's own rows (gaps of 15.6 ns or more between the phases, early phases 2.7 ns or more ahead) are met at
-every corner.
+The whole runs, per corner:
 
-Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `signoff/pending` lists every row and part
-that is not met or not built yet, with its reason.
+| Corner | Count | Count, test mode | Supply current | Current from vref | Vo1 range |
+|---|---|---|---|---|---|
+| tt | 116 | 128 | 301.8 uA | 8.9 uA | 0.59 to 1.18 V |
+| ss_cold | 115 | 128 | 200.0 uA | 8.9 uA | 0.53 to 1.09 V |
+| ss_hot | 115 | 128 | 305.3 uA | 8.9 uA | 0.50 to 1.08 V |
+| ff_hot | 115 | 128 | 483.9 uA | 9.0 uA | 0.62 to 1.33 V |
+
+In test mode vref supplies 2.7 to 3.5 uA. Vo1 stays within vcmo +-0.5 V at every corner. The loop crossover of the
+first integrator is 3.5 to 5.2 MHz and that of the second 2.8 to 4.6 MHz. The clock generator's own rows (gaps
+of 17.9 ns or more between the phases, early phases 3.3 ns or more ahead, registers clocked 4.0 ns or more before
+phase 1) are met at every corner.
+
+The drawn core (integ1, with the OTA as a subcell) is 180 by 170.7 um (30,721 um2, integ1.area_um2), and the OTA
+alone 85.0 by 37.6 um (3,196 um2). Both pass DRC in KLayout and Magic and LVS in netgen (signoff/integ1.toml,
+signoff/ota_ab.toml, SIGNOFF PASS each).
+
+![first integrator layout](doc/integ1_layout.png)
+
+Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. signoff/moorc.toml ends in SIGNOFF OPEN,
+because the model and the decimator are not built yet. `signoff/pending` lists every row and part that is not
+met or not built yet, with its reason.
 
 ## Use
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`,
-and `signoff`, the sign-off command that judges the benches against the specification's limits
-(`signoff help`). On a fresh machine:
+The project needs ngspice, Magic and netgen, KLayout's Python module, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges the benches and the
+drawn cells against the specification's limits (`signoff help`). Its last line is the verdict, and only
+`SIGNOFF PASS` means signed off. On a fresh machine:
 
     bash .ci/run          # installs what it needs, runs the tests and the whole sign-off
     make typ              # the modulator at typical, prints the 256-cycle count
-    make test             # what CI runs: pytest, then signoff run signoff/moorc.toml
+    make test             # what CI runs: pytest, make core, then signoff run on each configuration
 
 | Target | Runs |
 |---|---|
+| `make core` | draws the OTA and the first integrator (`build/layout/*.gds`), extracts them with Magic and merges the fingers of each extracted device (`build/extracted/*.merged.spice`) |
 | `make typ` | the whole modulator at tt, sensor ratio 0.45 |
 | `make corners` | every bench at every corner, without mismatch |
-| `make mc` | the first-integrator charge bench over 20 fixed-seed mismatch samples at tt |
+| `make mc` | the first-integrator charge bench over 20 fixed-seed mismatch samples at tt, and integ1_pattern over the same 20 seeds (printed, not a row) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
 | `make testmode` | test mode with the equal pair and with the gain pair at tt |
-| `make test` | pytest and `signoff run signoff/moorc.toml` |
+| `make test` | pytest, then `signoff run` on signoff/ota_ab.toml, signoff/integ1.toml and signoff/moorc.toml |
+
+The drawn core is judged twice. signoff/integ1.toml and signoff/ota_ab.toml (kind analog) run DRC in KLayout and
+Magic, LVS in netgen, the capacitance extraction and each cell's stability row on its extraction. In
+signoff/moorc.toml both cells carry their layouts, so every bench there simulates the extractions.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block (leaves `ota_ab`, `bias`, `comparator`, `clockgen`, `testcaps`; levels `integ1`, `integ2`, `moorc`) |
-| `tb/` | ngspice testbenches, one for each row |
-| `moorc/` | Python measurements (count, supply current, Vo1 range) and the modulator bench command |
-| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | `moorc.toml`, the copy of the locked limits, and the pending list |
-| `doc/` | design review, design notes |
+| `circuits/` | one hand-written SPICE subcircuit a block (leaves `ota_ab`, `bias`, `comparator`, `clockgen`, `testcaps`; the drawn core `integ1`; levels `integ2`, `moorc`) |
+| `layout/` | klayout.db scripts of the OTA (`ota_ab.py`) and the core (`integ1.py`), and `picture.py`, which draws doc/integ1_layout.png |
+| `tb/` | ngspice testbenches, one for each row, and `crossings.toml` for `make crossings` |
+| `moorc/` | Python measurements (count, currents, Vo1 range, decision errors), the modulator bench command and the finger merge of extracted netlists |
+| `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | `moorc.toml`, `integ1.toml`, `ota_ab.toml`, the copies of the locked limits, and the pending list |
+| `doc/` | design review, design notes with the CI cost table, crossings, the layout picture |
