@@ -194,11 +194,9 @@ CI cost
 -------
 
 Core-minutes of each CI job. The first cut's figures are from its clean-clone CI, which gave them only for the
-whole runs and integ1_charge. The figures of this design are the wall time of each run in the local
-``make test`` before the last commit, on 8 cores shared by up to ten simulations, so they bound the core time
-from above. That run took 155 core-minutes by ``time`` and 25.5 minutes. The whole runs took 7.6 minutes alone
-(testmode_gain, which ran last) and 12 to 15 when the machine was full. integ1_charge and integ1_trim were
-shortened from 10 to 6 pairs of cycles after that run, and their last column is from single runs at tt.
+whole runs and integ1_charge. The others are the wall time of each run in the clean-clone ``bash .ci/run`` of
+commit 2f3b913, where eight simulations shared 8 cores, so they bound the core time from above. That run took
+128 core-minutes by ``time`` and 19.7 minutes. A whole run took 8.5 minutes there and 7.6 alone.
 
 .. list-table::
    :header-rows: 1
@@ -206,45 +204,36 @@ shortened from 10 to 6 pairs of cycles after that run, and their last column is 
    * - Job
      - Runs
      - First cut
-     - Local make test
-     - After shortening
+     - Clean-clone CI
    * - modulator, testmode, testmode_gain
      - 12, now 9 (testmode_gain at tt)
      - 153
-     - 112.2
-     - 112.2
-   * - integ1_charge (20 mismatch samples at tt)
+     - 76.3
+   * - integ1_charge (20 mismatch samples at tt, test pair alone, 6 pairs of cycles)
      - 24, now 20
      - 141
-     - 33.8
-     - 20
-   * - integ1_trim
+     - 21.0
+   * - integ1_trim (sensor against test pair)
      - 4 (new)
      -
-     - 17.3
-     - 12
+     - 13.6
    * - integ1_pattern
      - 4 (new)
      -
      - 6.2
-     - 6.2
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
      -
-     - 12.7
-     - 12.7
+     - 10.4
    * - ota1_loop, ota2_loop, bias_startup, bias fault
      - 16
      -
      - 0.3
-     - 0.3
-   * - pytest, make core, signoff/ota_ab.toml and signoff/integ1.toml
-     - 
+   * - pytest, make core, signoff/ota_ab.toml and signoff/integ1.toml with the layout fault
      -
-     - about 2
-     - about 2
+     -
+     - under 2
    * - total
      -
      - 308
-     - 155 (time), 184 (sum of wall times)
-     - about 165 (sum of wall times)
+     - 128

@@ -20,11 +20,10 @@ finite-gain error on the sensor's common plate.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/moorc.toml` (the local run of `make test` before the last
-commit), at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
+Every figure below comes from the `signoff run signoff/moorc.toml` of the clean-clone `bash .ci/run` of commit
+2f3b913, at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
 (1.98 V, 125 C), with the drawn first integrator and OTA simulated from their extractions and the other blocks
-as schematics with estimated wire loads. The worst corner is named. The charge benches were shortened from 10 to
-6 pairs of cycles after that run; their figures at tt moved by less than 0.005 %.
+as schematics with estimated wire loads. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -33,8 +32,8 @@ as schematics with estimated wire loads. The worst corner is named. The charge b
 | 256-cycle count, test mode, gain pair (C1 5 pF, C2 4.5 pF) | 118.3 to 124.3 (own row, tt) | 122 | tt | extracted core |
 | wrong decisions beyond 10 mV, whole runs | 0 (own rows) | 0 | all runs | extracted core |
 | supply current, tt | 500 uA or less | 301.8 uA | tt | extracted core |
-| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.031 to -0.015 % | tt sample 14 | extracted core |
-| charge error left by a test-mode trim | +-0.1 % (own row) | -0.016 to -0.002 % | ss_cold | extracted core |
+| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.027 to -0.014 % | tt sample 14 | extracted core |
+| charge error left by a test-mode trim | +-0.1 % (own row) | -0.016 to 0.002 % | ss_cold | extracted core |
 | charge error at ratio 0.40 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.013 to 0.043 % | ss_hot | extracted core |
 | charge error at ratio 0.60 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.008 to 0.040 % | ss_hot | extracted core |
 | first OTA DC gain in its integrator | 66 dB or more | 76.2 to 80.1 dB | ff_hot | extracted core |
