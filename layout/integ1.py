@@ -5,18 +5,10 @@ import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import ota_ab  # noqa: E402
+from ota_ab import CUTS as CUT, GRID, LAYERS, SD  # noqa: E402
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "boundary": (235, 4),
-}
 METALS = ["met1", "met2", "met3", "met4"]
 VIAS = ["via", "via2", "via3"]
-GRID = 0.005
-SD = 0.29
-CUT = {"licon": (0.17, 0.17), "mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.2, 0.2), "via3": (0.2, 0.2)}
 ENCLOSE = {"via": 0.085, "via2": 0.085, "via3": 0.09}
 UNIT = 31.46
 
