@@ -3,7 +3,7 @@ CONFIGS := signoff/ota_ab.toml signoff/integ1.toml $(CONFIG)
 BLOCK_BENCHES := integ1_step integ1_cds ota1_loop ota2_loop bias_startup clockgen_timing
 WHOLE_BENCHES := modulator testmode testmode_gain
 
-.PHONY: typ corners mc crossings testmode core pytest signoff test
+.PHONY: typ corners mc crossings model logic testmode datasheet core pytest signoff test
 
 typ: core
 	signoff sim $(CONFIG) modulator --corner tt
@@ -39,8 +39,30 @@ crossings: core
 	  signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
 
+# the model at every corner: characterisation, ratio grid through the decimator, check against the transistors
+model: core
+	signoff sim $(CONFIG) model model_check --samples 0
+
+# the decimator: its bench around the model and reset test, then the stock OpenROAD flow and the timing of the
+# routed block
+logic:
+	signoff sim $(CONFIG) logic_bench logic_flow
+
+TESTMODE_BENCHES := testmode testmode_gain model
+TESTMODE_RUN := build/signoff/moorc.testmode
+SIGNOFF_RUN := build/signoff/moorc
+
+# the tester reads at 1.8 V and 27 C, which is the tt corner
 testmode: core
-	signoff sim $(CONFIG) testmode testmode_gain --corner tt
+	signoff sim $(CONFIG) $(TESTMODE_BENCHES) --corner tt --out $(TESTMODE_RUN)
+	python3 -m moorc.tester $(TESTMODE_RUN)/spec --config $(CONFIG) -o doc/tester_procedure.md \
+	  --command "make testmode"
+
+# The sign-off runs only when its report is missing. A failed sign-off still leaves a report, and the datasheet
+# prints its verdict.
+datasheet: core doc/integ1_layout.png
+	test -f $(SIGNOFF_RUN)/report.json || signoff run $(CONFIG) || test -f $(SIGNOFF_RUN)/report.json
+	python3 -m moorc.datasheet $(SIGNOFF_RUN) --config $(CONFIG) --doc doc --command "make datasheet"
 
 pytest:
 	python3 -m pytest -q tests

@@ -5,11 +5,13 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import rawfile, stream
+from . import model, rawfile, stream
+from .deck import FATAL, compose
 
 CYCLES = 256
 SAMPLE_AFTER_EDGE = 0.5e-6
@@ -22,24 +24,6 @@ TRACES = {"clock": "v(clk)", "reset": "v(rst)", "y": "v(y)", "o1": "v(xdut.xfron
 # 10 mV during its first nanosecond (median over the whole runs at tt, ss_hot and ff_hot), so a positive input
 # of that size can be read as 0.
 DECISION_MARGIN = 10e-3
-FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix|"
-                   r"unable to open|could not find|no such|is not a valid", re.I | re.M)
-
-
-def compose(deck, header, netlist, settings):
-    """The deck, with the corner's header and the cells' netlist ahead of it and paths made whole."""
-    lines = Path(deck).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"""(\s*\.include\s+)['"]?([^'"\s]+)['"]?\s*$""", line, re.I)
-        if match and not os.path.isabs(match[2]):
-            line = f'{match[1]}"{(Path(deck).parent / match[2]).resolve()}"'
-        body.append(line)
-    overrides = [f".param {name}={value}" for name, value in settings]
-    cut = next((at for at, line in enumerate(body) if line.strip().lower().startswith(".control")), len(body))
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body[:cut], *overrides, *body[cut:]]) + "\n"
-
-
 def simulate(text, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / "modulator_run.sp", folder / "modulator_run.log"
@@ -94,6 +78,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m moorc.modulator", description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="a .param of the deck")
+    parser.add_argument("--model", action="store_true",
+                        help="also characterise the blocks and run the model for the same cycles (count_model, count_diff)")
     args = parser.parse_args(argv)
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -101,8 +87,14 @@ def main(argv=None):
     except KeyError as error:
         sys.exit(f"{error} is not set: run this through 'signoff sim' or 'signoff run'")
     settings = [tuple(item.split("=", 1)) for item in args.set]
-    raw = simulate(compose(args.deck, header, netlist, settings), Path(folder))
-    figures, bits = measure(raw, vdd)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        agreement = pool.submit(model.agreement, args.deck, Path(header), Path(netlist), Path(folder) / "model",
+                                CYCLES) if args.model else None
+        raw = simulate(compose(args.deck, header, netlist, settings), Path(folder))
+        figures, bits = measure(raw, vdd)
+        if agreement is not None:
+            figures["count_model"] = agreement.result()
+            figures["count_diff"] = figures["count_model"] - figures["count"]
     (Path(folder) / "bits.txt").write_text("".join(map(str, bits)) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

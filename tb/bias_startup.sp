@@ -29,6 +29,7 @@ Cwire_o2 out2 0 50f
 set num_threads=1
 save i(vib1) i(vib2) v(vcmi) v(vcmg) v(vcmo) v(vdd)
 tran 10n 80u 0 20n
+wrdata bias_startup_wave.txt i(vib1) v(vdd)
 
 meas tran ib_end avg i(vib1) from=70u to=80u
 meas tran ib2_end avg i(vib2) from=70u to=80u

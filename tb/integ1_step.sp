@@ -6,7 +6,8 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vreference vref_source 0 pwl(0 0 10u {vref})
 rreference vref_source vref 50
-vclock clk_source 0 pulse(0 {vdd} 11u 2n 2n 998n 2u)
+* the clock starts at 27 us, because the references settle without it and reset needs two cycles
+vclock clk_source 0 pulse(0 {vdd} 27u 2n 2n 998n 2u)
 rclock clk_source clk 50
 vreset rst 0 pwl(0 {vdd} 30.5u {vdd} 30.502u 0)
 
@@ -28,8 +29,9 @@ ccable2 s2 0 10p
 ccablec sc 0 10p
 
 .control
-save v(xdut.o1) v(xdut.p2) v(vdd)
+save v(xdut.o1) v(xdut.p2) v(vdd) v(xdut.vcmg)
 tran 5n 49.5u
+wrdata integ1_step_wave.txt v(xdut.o1)
 meas tran supply find v(vdd) at=40u
 let half = supply / 2
 
@@ -83,6 +85,13 @@ foreach kind 01 11 10 00
     end
   end
 
+  * vcmg before the kick of phase 1, at the end of phase 1 and at the end of phase 2
+  let kick_at = cycle - 2n
+  meas tran vcmg_before_$kind find v(xdut.vcmg) at=$&kick_at
+  let kick_at = cycle + 0.995u
+  meas tran vcmg_phase1_$kind find v(xdut.vcmg) at=$&kick_at
+  meas tran vcmg_phase2_$kind find v(xdut.vcmg) at=$&end_at
+
   let settle_{$kind}_us = settle
   let step_{$kind}_v = step
   let tail_ratio_{$kind} = ratio
@@ -98,5 +107,8 @@ print residue_01_uv residue_11_uv residue_10_uv residue_00_uv
 print residue_01_ppm residue_11_ppm residue_10_ppm residue_00_ppm
 print drift_01_uv_per_us drift_11_uv_per_us drift_10_uv_per_us drift_00_uv_per_us
 print tail_ratio_01 tail_ratio_11 tail_ratio_10 tail_ratio_00
+print vcmg_before_01 vcmg_before_11 vcmg_before_10 vcmg_before_00
+print vcmg_phase1_01 vcmg_phase1_11 vcmg_phase1_10 vcmg_phase1_00
+print vcmg_phase2_01 vcmg_phase2_11 vcmg_phase2_10 vcmg_phase2_00
 .endc
 .end

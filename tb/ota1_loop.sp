@@ -75,6 +75,7 @@ let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let loop_wrapped = 180 / pi * ph(loop)
 let ota_db = db(-v(outv)/v(av))
+wrdata ota1_loop_gain.txt loop_db loop_deg
 meas ac transfer_ugf when loop_db=0 fall=1
 meas ac transfer_phase find loop_deg at=transfer_ugf
 meas ac transfer_low find loop_deg at=10

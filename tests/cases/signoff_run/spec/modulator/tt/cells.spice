@@ -1,0 +1,5 @@
+* made-up cells of bench modulator, for the tests
+* integ1, extracted by the project
+* integ1
+.subckt integ1 s1 s2 sc
+.ends integ1
