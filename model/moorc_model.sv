@@ -210,6 +210,13 @@ module moorc_model (
         d2_level = 0.0;
         o2 = vcmo;
         previous = 0;
+        o1_low = 1e9;
+        o1_high = -1e9;
+        o2_low = 1e9;
+        o2_high = -1e9;
+        o1_flags = 0;
+        o2_flags = 0;
+        cycles = 0;
     endtask
 
     always @(posedge clk) begin

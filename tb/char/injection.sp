@@ -1,4 +1,4 @@
-* first integrator, charge injected per cycle with no reference, sensor and test mode
+* first integrator, charge injected per cycle: sensor pins driven at vref without the sensor, test pair at vref = 0
 .include ../../circuits/integ1.spice
 .include ../../circuits/integ2.spice
 .include ../../circuits/moorc.spice
@@ -10,7 +10,11 @@ rclock clk_source clk 50
 vreset rst 0 pwl(0 {vdd} 30.5u {vdd} 30.502u 0)
 vhigh high 0 {vdd}
 
-* With vref at 0 the drive plates carry no signal, so o1 moves by the injected charge alone.
+* The sensor's capacitors are left out, so that its drive plates swing between vss and vref as in operation
+* while o1 moves by the injected charge alone. The test pair cannot be taken out, so the test-mode copy runs
+* with vref at 0 instead.
+vreference vref_source 0 pwl(0 0 10u {vref})
+rreference vref_source vref 50
 vnoref noref_source 0 0
 rnoref noref_source noref 50
 
@@ -18,11 +22,9 @@ rnoref noref_source noref 50
 vdecide decide_source 0 pulse(0 {vdd} 9.006u 2n 2n 3.998u 8u)
 rdecide decide_source decide 1k
 
-* sensor of 6 pF each side with cable
-xsensor vdd 0 noref clk rst 0 0 s1 s2 sc decide o2 vcmo st y moorc_frontend
+* sensor pins with their cable alone
+xsensor vdd 0 vref clk rst 0 0 s1 s2 sc decide o2 vcmo st y moorc_frontend
 xsensorq o2 vcmo st q qb vdd 0 comparator
-csensor1 s1 sc 6p
-csensor2 s2 sc 6p
 ccable1 s1 0 10p
 ccable2 s2 0 10p
 ccablec sc 0 10p
