@@ -1,4 +1,4 @@
-.subckt testcaps d1 d2 g s1 s2 sc test tsel vdd vss
+.subckt testcaps d1 d2 g s1 s2 sc test tsel vcmg vdd vss
 
 * mode decode
 Xtestb testb test vdd vss testcaps_inv
@@ -19,6 +19,10 @@ Xdrive02 d2 t02 sel0 sel0b vdd vss testcaps_tgate
 XMcom0 g sel0 c0 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
 XMpark01 t01 sel0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle plates held at vss
 XMpark02 t02 sel0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The common node of a pair that is not selected is held at vcmg, near the level of the common plate, so that
+* its switch to the plate sees no voltage. Left floating it sank towards vss, and the switch leaked from the plate
+* at the hot corners.
+XMrest0 c0 sel0b vcmg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xunit01a c0 t01 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF unit, top plate on the common node
 Xunit01b c0 t01 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xunit01c c0 t01 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
@@ -46,6 +50,7 @@ Xdrive12 d2 t12 sel1 sel1b vdd vss testcaps_tgate
 XMcom1 g sel1 c1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
 XMpark11 t11 sel1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpark12 t12 sel1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrest1 c1 sel1b vcmg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xunit11a c1 t11 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xunit11b c1 t11 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xunit11c c1 t11 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66

@@ -175,6 +175,33 @@ Decisions of the whole runs
   integ1_step now change 6 ns after the clock rises, and integ1_charge reads -0.023 % at tt. Bench integ1_charge
   at tt and a scratch copy that saved the phases.
 
+Model
+-----
+
+* Cf1 was first taken from the mean of the four steps of integ1_step. In the model the 6:6 pF steps then came out
+  2.8 % larger than on the transistors (0.2489 V against 0.2419 V for the kind 01 at tt), because a repeated
+  decision kicks vcmg and the plate of Cf1 moves from a to g by that kick, which the mean of the steps takes for
+  gain. Cf1, the hold capacitors, the test pairs and the second integrator's capacitors are now read from the
+  netlist with the kit's capacitance per area at the corner, and the steps agree within 1.3 mV. Scratch model run
+  of the decisions of integ1_step against its transistor log at tt.
+* The phase equations were first solved for the levels themselves, which with the ideal gain of 1e12 lost about
+  50 uV of o1 a cycle to rounding. They are now solved for o1's deviation from vcmo. Scratch model runs at tt.
+* With the sensor-mode injection taken at vref = 0, the model predicted -0.0286 % of drift at ratio 0.40 against
+  -0.0056 % on the transistors (model_check at tt, -0.023 % against the project's row of +-0.02 %), while the test
+  pair agreed within 0.001 %. A scratch deck with the sensor taken out and the drive plates at vref gave -55 uV of
+  o1 a cycle against -66 uV at vref = 0, with another split between the four kinds. The characterisation now runs
+  the sensor-mode copy that way, and model_check at tt gives -0.016 % at 0.40 and -0.006 % at 0.60. A first try of
+  that scratch deck kept vref at 1.2 V from the start while vdd ramped, which forward-biased the drive switches
+  and left a drift of 1.6 mV a period that decayed over tens of microseconds.
+* At the end of a forced decision script the model ran one cycle more, because ``$finish`` in Verilator ends the
+  time step but not the block that calls it. The model now finishes without running that cycle. Scratch run of
+  the pattern script.
+* vcmo rises from 0.850 V to 0.886 V over the first 15 cycles of the whole run at tt, while the model takes its
+  level from the characterisation at 50 us. The model counts 115 against 116 on the transistors at tt; the first
+  ten decisions agree. Bench modulator at tt and a scratch model run with the same terms.
+* Icarus 13 returned 1 from ``$isunknown({dout, valid})`` for known values once the model was compiled in, so the
+  reset test compares ``^{dout, valid}`` with x. Bench logic_bench.
+
 Simulation time
 ---------------
 

@@ -81,28 +81,29 @@ with the shortest run that shows it.
        constant offset d of the common plate in phase 2 costs d*(C1+C2+Cp) a cycle with the sensor and less in test
        mode, and the trim read in test mode leaves the difference.
      - misses a row
-     - Confirmed: 0.15 % of residual at tt in the first cut. The offset came from the switch that puts Cf1 on node a, which is now smaller and has a dummy. The residual is within 0.015 % at every corner. The model must still take separate charge errors for sensor and test mode.
+     - Confirmed: 0.15 % of residual at tt in the first cut. The offset came from the switch that puts Cf1 on node a, which is now smaller and has a dummy. The residual is within 0.015 % at every corner. The model takes the injected charge of each kind of step in sensor and in test mode apart, from tb/char/injection.sp.
      - bench integ1_charge prints the charge error with the test pair and with a 5:5 pF sensor and its cable, and
        row trim_residual holds their difference within 0.1 %
    * - SR-2
      - The model reads a new trim at every corner, which hides a drift of the offset with supply and temperature.
      - misses a row
-     - The model must read its trim once at 1.8 V and 27 C for each process corner and apply it at the corner's own
-       supply and temperature. The model is not built yet.
-     - pending item model
+     - The model reads its trim once at 1.8 V and 27 C for each process corner and applies it at the corner's own
+       supply and temperature. Its bench characterises the blocks at both.
+     - bench model (trim_pct, ratio_error_trim_pct)
    * - SR-3
      - Settling was measured only for the y = 1 step, and one residue applied to both capacitors cancels in the
        ratio.
      - misses a row
      - integ1_step runs with 6 pF on both plates and reports the slower of the y = 1 and y = 0 steps, with both
-       signed steps. The model must take both residues when it is built.
-     - bench integ1_step (settle_one_us, settle_zero_us); pending item model
+       signed steps. integ1_step now forces 1, 1, 0, 0 and reports each of the four kinds (DR-11), and the model
+       takes the signed residue of each kind.
+     - bench integ1_step; bench model
    * - SR-4
      - The 5:4.5 pF gain pair was never simulated and its orientation was not defined.
      - margin
      - The gain pair is C1 = 5 pF and C2 = 4.5 pF, so it reads 121.3 over 256 cycles. The tester procedure must
-       use the same value when it is written.
-     - bench testmode_gain, row count_gain_pair (121.3 +-3)
+       use the same value, and it does.
+     - bench testmode_gain, row count_gain_pair (121.3 +-3); doc/tester_procedure.md
 
 Review of the first cut
 -----------------------
@@ -172,13 +173,15 @@ bench, run-time budgets, model inputs and trim) was reviewed once more. Each fin
    * - DR-9
      - sinc2 cannot drop valid after a change of test or tsel.
      - misses a row
-     - Not built yet: the decimator is later work.
-     - pending item decimator
+     - test and tsel are inputs of sinc2, each synchronised by two flip-flops, and any change seen restarts two
+       whole windows with valid low.
+     - logic_bench: cases that change TEST and TSEL in the middle of a window; row logic_bench
    * - DR-10
      - The 256-cycle agreement cannot see a model error below about 0.8 % of full scale.
      - margin
-     - Not built yet: the model is later work and takes integ1_pattern as its check.
-     - pending item model
+     - The model's terms are physical and come from block benches. integ1_pattern is its check, not its input:
+       the model runs the same decisions and prints each drift less the transistors'.
+     - bench model_check, rows model_pattern_040, model_pattern_060 and model_test_pair (+-0.02 %FS)
    * - DR-11
      - integ1_step forced 1, 0, 1, 0, which never kicks vcmg.
      - margin

@@ -36,7 +36,7 @@ def parameters(text):
 
 def merge(lines):
     """The lines of a flat netlist with parallel fingers merged; returns (lines, fingers before, devices after)."""
-    groups, order, kept, fingers = {}, [], [], 0
+    groups, kept, fingers = {}, [], 0
     for line in lines:
         match = MOS.match(line.strip())
         if not match:

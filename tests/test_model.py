@@ -135,3 +135,13 @@ def test_pattern_figures_of_a_known_drift():
     del end[63]
     with pytest.raises(ModelError):
         pattern.pattern_figures(end)
+
+
+def test_read_trace_fails_on_a_cut_trace(tmp_path):
+    edges = np.array([31.0, 33.0, 35.0])
+    trace = tmp_path / "trace.txt"
+    trace.write_text("1 0 0.88 0.70 1.0\n2 1 0.70 0.92 0.9\n3 1 0.92 1.15 0.8\n")
+    assert pattern.read_trace(trace, edges) == {31: 0.70, 33: 0.92, 35: 1.15}
+    trace.write_text("1 0 0.88 0.70 1.0\n2 1 0.70 0.92 0.9\n")
+    with pytest.raises(ModelError):
+        pattern.read_trace(trace, edges)

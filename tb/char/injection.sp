@@ -24,14 +24,12 @@ rdecide decide_source decide 1k
 
 * sensor pins with their cable alone
 xsensor vdd 0 vref clk rst 0 0 s1 s2 sc decide o2 vcmo st y moorc_frontend
-xsensorq o2 vcmo st q qb vdd 0 comparator
 ccable1 s1 0 10p
 ccable2 s2 0 10p
 ccablec sc 0 10p
 
 * equal test pair, sensor pins open with their cable
 xtest vdd 0 noref clk rst high 0 s1t s2t sct decide o2t vcmot stt yt moorc_frontend
-xtestq o2t vcmot stt qt qbt vdd 0 comparator
 ctestpin1 s1t 0 10p
 ctestpin2 s2t 0 10p
 ctestpinc sct 0 10p

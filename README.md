@@ -73,8 +73,9 @@ met or not built yet, with its reason.
 
 ## Use
 
-The project needs ngspice, Magic and netgen, KLayout's Python module, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges the benches and the
+The project needs ngspice, Magic and netgen, KLayout's Python module, Verilator, Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in
+`requirements.txt`, and `signoff`, the sign-off command that judges the benches and the
 drawn cells against the specification's limits (`signoff help`). Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off. On a fresh machine:
 
@@ -89,7 +90,10 @@ drawn cells against the specification's limits (`signoff help`). Its last line i
 | `make corners` | every bench at every corner, without mismatch |
 | `make mc` | the first-integrator charge bench over 20 fixed-seed mismatch samples at tt, and integ1_pattern over the same 20 seeds (printed, not a row) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
-| `make testmode` | test mode with the equal pair and with the gain pair at tt |
+| `make model` | the real-number model at every corner: its characterisation decks, the ratio grid through the decimator under Verilator, and its check against integ1_pattern on the transistors (doc/model.rst) |
+| `make logic` | the sinc2 decimator's bench around the model under Verilator, its reset test in Icarus, and the stock OpenROAD flow on sky130hd with the timing of the routed block at the slow and fast libraries |
+| `make testmode` | test mode with the equal and the gain pair at tt, the model's test-mode words, and doc/tester_procedure.md from them |
+| `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/moorc.toml` (run first if there is none) |
 | `make test` | pytest, then `signoff run` on signoff/ota_ab.toml, signoff/integ1.toml and signoff/moorc.toml |
 
 The drawn core is judged twice. signoff/integ1.toml and signoff/ota_ab.toml (kind analog) run DRC in KLayout and
@@ -102,8 +106,11 @@ signoff/moorc.toml both cells carry their layouts, so every bench there simulate
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block (leaves `ota_ab`, `bias`, `comparator`, `clockgen`, `testcaps`; the drawn core `integ1`; levels `integ2`, `moorc`) |
 | `layout/` | klayout.db scripts of the OTA (`ota_ab.py`) and the core (`integ1.py`), and `picture.py`, which draws doc/integ1_layout.png |
-| `tb/` | ngspice testbenches, one for each row, and `crossings.toml` for `make crossings` |
-| `moorc/` | Python measurements (count, currents, Vo1 range, decision errors), the modulator bench command and the finger merge of extracted netlists |
+| `tb/` | ngspice testbenches, one for each row, `tb/char/` for the model's characterisation, and `crossings.toml` for `make crossings` |
+| `model/` | the real-number model of the loop (`moorc_model.sv`) and its top with the decimator (`model_top.sv`) |
+| `rtl/`, `verif/` | the sinc2 decimator, its self-checking bench around the model and its reset test |
+| `flow/` | the OpenROAD flow script of the decimator, its configuration, constraints and timing script |
+| `moorc/` | Python measurements (count, currents, Vo1 range, decision errors, ratio error, trim, model parameters), the bench commands of the modulator, the model and the decimator, the generators of the tester procedure and the datasheet, and the finger merge of extracted netlists |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | `moorc.toml`, `integ1.toml`, `ota_ab.toml`, the copies of the locked limits, and the pending list |
-| `doc/` | design review, design notes with the CI cost table, crossings, the layout picture |
+| `doc/` | datasheet, tester procedure, model description, design review, design notes with the CI cost table, crossings, plots and the layout picture |
