@@ -56,7 +56,7 @@ SIGNOFF_RUN := build/signoff/moorc
 testmode: core
 	signoff sim $(CONFIG) $(TESTMODE_BENCHES) --corner tt --out $(TESTMODE_RUN)
 	python3 -m moorc.tester $(TESTMODE_RUN)/spec --config $(CONFIG) -o doc/tester_procedure.md \
-	  --command "make testmode"
+	  --command "signoff sim $(CONFIG) $(TESTMODE_BENCHES) --corner tt --out $(TESTMODE_RUN)"
 
 # The sign-off runs only when its report is missing. A failed sign-off still leaves a report, and the datasheet
 # prints its verdict.

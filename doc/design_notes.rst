@@ -193,6 +193,15 @@ Model
   the sensor-mode copy that way, and model_check at tt gives -0.016 % at 0.40 and -0.006 % at 0.60. A first try of
   that scratch deck kept vref at 1.2 V from the start while vdd ramped, which forward-biased the drive switches
   and left a drift of 1.6 mV a period that decayed over tens of microseconds.
+* At ss_hot the whole sign-off of commit c64d2e8 left the model's pattern checks outside 0.02 %FS: -0.036 % at
+  0.40, -0.024 % at 0.60 and +0.020 % for the test pair, with the transistors at +0.051 %, +0.048 % and +0.008 %.
+  The transistor figures there carry the leak of the test pairs' idle common nodes into the common plate (see
+  First integrator benches), which the model cannot know, because those nodes float to a level set by the history
+  of the bench. The idle common node is now held at vcmg by a small switch in testcaps. With it model_check at
+  ss_hot gave +0.033 % at 0.60 on the transistors (difference -0.011 %) and +0.006 % for the test pair
+  (difference +0.020 %). The 0.40 case read +0.070 %, but its five period changes spread over 2.7 mV against
+  0.3 to 0.4 mV at every other corner, so one cycle of that transistor run was upset and the figure says
+  nothing about the model. Bench model_check at ss_hot, before and after.
 * At the end of a forced decision script the model ran one cycle more, because ``$finish`` in Verilator ends the
   time step but not the block that calls it. The model now finishes without running that cycle. Scratch run of
   the pattern script.

@@ -11,9 +11,9 @@ from .model import ModelError
 DECK = "tb/integ1_pattern.sp"
 FIGURES = ("test_pair_pct", "pattern_040_pct", "pattern_060_pct")
 
-# the deck's clock: reset is released before the edge at 31 us, and the last cycle read starts at 101 us
+# the deck's clock: reset is released before the edge at 31 us, and the last cycle read starts at 111 us
 FIRST_EDGE = 31.0
-LAST_EDGE = 101.0
+LAST_EDGE = 111.0
 PERIOD = 2.0
 
 # the deck moves 2 pF of its sensor from one side to the other: 6:4 pF while sixfour is high, else 4:6 pF
@@ -56,15 +56,15 @@ def pattern_figures(end):
     try:
         test_drift = ((end[47] + end[49]) - (end[39] + end[41])) / 2 / 4
         test_steps = (end[41] - end[39]) - (end[39] - end[37])
-        first = np.mean([end[cycle] for cycle in (57, 59, 61, 63, 65)])
-        second = np.mean([end[cycle] for cycle in (67, 69, 71, 73, 75)])
-        ones = ((end[57] - end[55]) + (end[61] - end[59])) / 2
-        zeros = ((end[59] - end[57]) + (end[63] - end[61]) + (end[65] - end[63])) / 3
+        first = np.mean([end[cycle] for cycle in (67, 69, 71, 73, 75)])
+        second = np.mean([end[cycle] for cycle in (77, 79, 81, 83, 85)])
+        ones = ((end[67] - end[65]) + (end[71] - end[69])) / 2
+        zeros = ((end[69] - end[67]) + (end[73] - end[71]) + (end[75] - end[73])) / 3
         at_040 = 100 * (second - first) / 5 / (ones - zeros)
-        first = np.mean([end[cycle] for cycle in (83, 85, 87, 89, 91)])
-        second = np.mean([end[cycle] for cycle in (93, 95, 97, 99, 101)])
-        ones = ((end[83] - end[81]) + (end[87] - end[85]) + (end[89] - end[87])) / 3
-        zeros = ((end[85] - end[83]) + (end[91] - end[89])) / 2
+        first = np.mean([end[cycle] for cycle in (93, 95, 97, 99, 101)])
+        second = np.mean([end[cycle] for cycle in (103, 105, 107, 109, 111)])
+        ones = ((end[93] - end[91]) + (end[97] - end[95]) + (end[99] - end[97])) / 3
+        zeros = ((end[95] - end[93]) + (end[101] - end[99])) / 2
         at_060 = 100 * (second - first) / 5 / (ones - zeros)
     except KeyError as missing:
         raise ModelError(f"no o1 at the end of the cycle from {missing} us") from None

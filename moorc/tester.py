@@ -263,13 +263,13 @@ def procedure(spec, config, command, corner="tt"):
         f"| Clock (clk) | {CLOCK_HZ / 1e3:g} kHz |",
         "",
         "The test-mode benches run with the sensor and 10 pF of cable on each of s1, s2 and sc, which test mode "
-        "disconnects, so a part can be read with or without its sensor attached.",
+        "disconnects. A reading with the pins open was not simulated.",
         "",
         "## Sequence",
         "",
         "TEST and TSEL are set before reset and held through each reading. RST of the modulator and rst_n of the "
-        f"decimator are asserted together for at least 10 clock cycles and released while clk is high, as the "
-        f"benches do. The decimator keeps valid low for the first {BLANKED_WINDOWS} windows of {WINDOW} cycles after "
+        f"decimator are asserted together for at least 10 clock cycles and released while clk is low, in phase 2, "
+        f"as the benches do. The decimator keeps valid low for the first {BLANKED_WINDOWS} windows of {WINDOW} cycles after "
         "reset, and again after any change of TEST or TSEL, because such a window mixes two ratios. Its words are "
         f"read once a window while valid is high. A full conversion is the first {CONVERSION_CYCLES:,} cycles after "
         f"reset ({CONVERSION_CYCLES / CLOCK_HZ * 1e3:.1f} ms), of which {read_windows} windows give words.",

@@ -115,24 +115,26 @@ def test_mim_model_follows_the_kit_corner(tmp_path):
 def test_pattern_script_follows_the_deck():
     text, edges = pattern.script((model.ROOT / pattern.DECK).read_text())
     lines = [line.split() for line in text.splitlines()]
-    assert len(lines) == len(edges) == 36
+    assert len(lines) == len(edges) == 41
     by_edge = dict(zip(edges.astype(int), lines))
     assert by_edge[31][:3] == ["0", "1", "0"] and by_edge[33][:2] == ["1", "1"]
     assert by_edge[51][1] == "0" and by_edge[57][:2] == ["1", "0"]
     assert [float(value) for value in by_edge[57][3:]] == [6e-12, 4e-12]
-    assert [float(value) for value in by_edge[81][3:]] == [4e-12, 6e-12]
+    assert [float(value) for value in by_edge[81][3:]] == [6e-12, 4e-12]
+    assert by_edge[77][0] == "1" and by_edge[83][0] == "0" and by_edge[87][0] == "1"
+    assert [float(value) for value in by_edge[91][3:]] == [4e-12, 6e-12]
 
 
 def test_pattern_figures_of_a_known_drift():
     # steps of 0.2 V for a one and -0.2 V for a zero, and 10 uV of drift a cycle everywhere
-    bits = {cycle: int((cycle - 33) // 2 % 2 == 0) for cycle in range(31, 103, 2)}
+    bits = {cycle: int((cycle - 33) // 2 % 2 == 0) for cycle in range(31, 113, 2)}
     end, level = {}, 0.9
-    for cycle in range(31, 103, 2):
+    for cycle in range(31, 113, 2):
         level += (0.2 if bits[cycle] else -0.2) + 10e-6
         end[cycle] = level
     found = pattern.pattern_figures(end)
     assert found["test_pair_pct"] == pytest.approx(100 * 10e-6 / 0.4, rel=1e-3)
-    del end[63]
+    del end[67]
     with pytest.raises(ModelError):
         pattern.pattern_figures(end)
 
