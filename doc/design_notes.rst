@@ -197,11 +197,15 @@ Model
   0.40, -0.024 % at 0.60 and +0.020 % for the test pair, with the transistors at +0.051 %, +0.048 % and +0.008 %.
   The transistor figures there carry the leak of the test pairs' idle common nodes into the common plate (see
   First integrator benches), which the model cannot know, because those nodes float to a level set by the history
-  of the bench. The idle common node is now held at vcmg by a small switch in testcaps. With it model_check at
-  ss_hot gave +0.033 % at 0.60 on the transistors (difference -0.011 %) and +0.006 % for the test pair
-  (difference +0.020 %). The 0.40 case read +0.070 %, but its five period changes spread over 2.7 mV against
-  0.3 to 0.4 mV at every other corner, so one cycle of that transistor run was upset and the figure says
-  nothing about the model. Bench model_check at ss_hot, before and after.
+  of the bench. The idle common node is now held at vcmg by a small switch in testcaps. The whole sign-off of
+  commit 3f2efaf then met the 0.60 check at every corner, but the 0.40 check read -0.040 % at tt and -0.059 % at
+  ss_hot, and its five period changes spread over 1.5 to 5.5 mV against 0.1 to 0.16 mV at 0.60.
+* The spread came from the bench. The 0.40 section of integ1_pattern starts three cycles after test mode ends,
+  and o1 at the end of the fourth cycle was still 2.4 mV off at tt, because the change of mode now also moves the
+  idle pair's common node onto vcmg. It had been off by 0.3 to 0.4 mV before the change, which the earlier 0.40
+  figures carry as well. The 0.40 section now runs five cycles longer before it is read. model_check then gave
+  -0.007 % at tt and -0.012 % at ss_hot for the 0.40 check, with a spread of 10 and 28 uV. The test pair at
+  ss_hot stays at +0.0205 %. Bench model_check at tt and ss_hot.
 * At the end of a forced decision script the model ran one cycle more, because ``$finish`` in Verilator ends the
   time step but not the block that calls it. The model now finishes without running that cycle. Scratch run of
   the pattern script.
@@ -230,9 +234,14 @@ CI cost
 -------
 
 Core-minutes of each CI job. The first cut's figures are from its clean-clone CI, which gave them only for the
-whole runs and integ1_charge. The others are the wall time of each run in the clean-clone ``bash .ci/run`` of
-commit 2f3b913, where eight simulations shared 8 cores, so they bound the core time from above. That run took
-128 core-minutes by ``time`` and 19.7 minutes. A whole run took 8.5 minutes there and 7.6 alone.
+whole runs and integ1_charge. The column before the model is the wall time of each run in the clean-clone
+``bash .ci/run`` of commit 2f3b913, where eight simulations shared 8 cores, so it bounds the core time from
+above. That run took 128 core-minutes by ``time`` and 19.7 minutes. The last column adds the model, the decimator
+and their faults. Its lines are the user time of single ``signoff sim`` runs of each new bench at tt and ss_hot,
+scaled to the corners that CI runs, and the totals are the user time of the whole ``make signoff`` of commit
+3f2efaf (186 core-minutes, 28.0 minutes on 8 cores) and of commit f1e94eb, whose 0.40 pattern runs five cycles
+longer in integ1_pattern and in model_check (199 core-minutes, 29.5 minutes). On 2 cores the sign-off would take
+about 100 minutes of CI's 120.
 
 .. list-table::
    :header-rows: 1
@@ -240,36 +249,60 @@ commit 2f3b913, where eight simulations shared 8 cores, so they bound the core t
    * - Job
      - Runs
      - First cut
-     - Clean-clone CI
+     - Before the model
+     - With the model
    * - modulator, testmode, testmode_gain
-     - 12, now 9 (testmode_gain at tt)
+     - 9 (testmode_gain at tt)
      - 153
      - 76.3
+     - 86 (the modulator bench characterises the model's terms beside each whole run, 2.4 each)
    * - integ1_charge (20 mismatch samples at tt, test pair alone, 6 pairs of cycles)
-     - 24, now 20
+     - 20
      - 141
      - 21.0
-   * - integ1_trim (sensor against test pair)
-     - 4 (new)
+     - 21
+   * - integ1_trim, integ1_pattern
+     - 4 each
      -
-     - 13.6
-   * - integ1_pattern
-     - 4 (new)
-     -
-     - 6.2
+     - 19.8
+     - 21
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
      -
      - 10.4
+     - 9
    * - ota1_loop, ota2_loop, bias_startup, bias fault
      - 16
      -
      - 0.3
+     - 0.5
+   * - model (characterisation at the corner and at 1.8 V and 27 C, ratio grid)
+     - 4
+     -
+     -
+     - 16 (2.3 at tt, 4.7 at each other corner)
+   * - model_check (characterisation and integ1_pattern)
+     - 4
+     -
+     -
+     - 15
+   * - planted test-pair fault (model at every corner)
+     - 4
+     -
+     -
+     - 16
+   * - logic_bench, logic_flow, logic fault
+     - 3
+     -
+     -
+     - 3
    * - pytest, make core, signoff/ota_ab.toml and signoff/integ1.toml with the layout fault
      -
      -
+     - under 2
      - under 2
    * - total
      -
      - 308
      - 128
+     - 199 by ``time``

@@ -331,9 +331,12 @@ def ratio_grid(binary, params, folder):
 
 
 def ratio_main(header, netlist, folder):
-    corner_params, plates = characterise(header, netlist, folder / "corner")
-    tester_params, _ = characterise(tester_header(header, folder / "tester"), netlist, folder / "tester") \
-        if not at_tester(corner_params) else (corner_params, None)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        corner = pool.submit(characterise, header, netlist, folder / "corner")
+        tester = None if at_tester() else pool.submit(characterise, tester_header(header, folder / "tester"),
+                                                             netlist, folder / "tester")
+        corner_params, plates = corner.result()
+        tester_params = corner_params if tester is None else tester.result()[0]
     corner_file = write_params(corner_params, folder / "params_corner.txt")
     tester_file = write_params(tester_params, folder / "params_tester.txt")
     binary = build(folder)
@@ -377,8 +380,12 @@ def agreement(deck, header, netlist, folder, cycles):
     return int(need(found, ["count"], "model")[0])
 
 
-def at_tester(params):
-    return abs(params["vdd"] - TESTER_VDD) < 1e-9 and float(os.environ.get("SIGNOFF_TEMP", "nan")) == TESTER_TEMP
+def at_tester():
+    """Whether the corner is already at the tester's supply and temperature."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"]) == TESTER_VDD and float(os.environ["SIGNOFF_TEMP"]) == TESTER_TEMP
+    except (KeyError, ValueError):
+        raise ModelError("SIGNOFF_VDD or SIGNOFF_TEMP is not set or not a number") from None
 
 
 def environment():

@@ -10,6 +10,7 @@ from .model import ModelError
 
 DECK = "tb/integ1_pattern.sp"
 FIGURES = ("test_pair_pct", "pattern_040_pct", "pattern_060_pct")
+TRIMMED = ("pattern_040_trim_pct", "pattern_060_trim_pct", "pattern_040_spread_uv", "pattern_060_spread_uv")
 
 # the deck's clock: reset is released before the edge at 31 us, and the last cycle read starts at 111 us
 FIRST_EDGE = 31.0
@@ -82,7 +83,9 @@ def check_main(header, netlist, folder):
     with ThreadPoolExecutor(max_workers=2) as pool:
         transistors = pool.submit(model.run_deck, DECK, header, netlist, folder / "pattern")
         params, _ = model.characterise(header, netlist, folder / "corner")
-        measured = model.need(transistors.result(), FIGURES, DECK)
+        found = transistors.result()
+        measured = model.need(found, FIGURES, DECK)
+        trimmed = model.need(found, TRIMMED, DECK)
     params_file = model.write_params(params, folder / "params_corner.txt")
     binary = model.build(folder)
 
@@ -92,6 +95,8 @@ def check_main(header, netlist, folder):
     model.run_model(binary, params_file, cycles=10 * len(edges), test=1,
                     extra=[f"+script={folder / 'pattern_script.txt'}", f"+trace={trace}"])
     predicted = pattern_figures(read_trace(trace, edges))
+    for name, value in zip(TRIMMED, trimmed):
+        print(f"{name} = {value:.6g}")
     for name, value in zip(FIGURES, measured):
         stem = name.removesuffix("_pct")
         print(f"{stem}_model_pct = {predicted[name]:.6g}")

@@ -20,10 +20,10 @@ finite-gain error on the sensor's common plate.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/moorc.toml` of the clean-clone `bash .ci/run` of commit
-2f3b913, at the four corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot
-(1.98 V, 125 C), with the drawn first integrator and OTA simulated from their extractions and the other blocks
-as schematics with estimated wire loads. The worst corner is named.
+Every figure below comes from the whole `make signoff` of commit f1e94eb, run on this machine, at the four
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with the
+drawn first integrator and OTA simulated from their extractions and the other blocks as schematics with estimated
+wire loads. The worst corner is named.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -31,30 +31,43 @@ as schematics with estimated wire loads. The worst corner is named.
 | 256-cycle count, test mode, equal pair | 125 to 131 | 128 | all corners | extracted core |
 | 256-cycle count, test mode, gain pair (C1 5 pF, C2 4.5 pF) | 118.3 to 124.3 (own row, tt) | 122 | tt | extracted core |
 | wrong decisions beyond 10 mV, whole runs | 0 (own rows) | 0 | all runs | extracted core |
-| supply current, tt | 500 uA or less | 301.8 uA | tt | extracted core |
-| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.027 to -0.014 % | tt sample 14 | extracted core |
-| charge error left by a test-mode trim | +-0.1 % (own row) | -0.016 to 0.002 % | ss_cold | extracted core |
-| charge error at ratio 0.40 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.013 to 0.043 % | ss_hot | extracted core |
-| charge error at ratio 0.60 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.008 to 0.040 % | ss_hot | extracted core |
+| supply current, tt | 500 uA or less | 301.7 uA | tt | extracted core |
+| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.022 to -0.013 % | tt sample 6 | extracted core |
+| charge error left by a test-mode trim | +-0.1 % (own row) | -0.019 to -0.003 % | ss_cold | extracted core |
+| charge error at ratio 0.40 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.003 to 0.039 % | ss_cold | extracted core |
+| charge error at ratio 0.60 less the test pair's, periodic pattern | +-0.1 % (own row) | 0.002 to 0.030 % | ss_cold | extracted core |
 | first OTA DC gain in its integrator | 66 dB or more | 76.2 to 80.1 dB | ff_hot | extracted core |
 | first integrator phase margin | 55 deg or more | 74.9 to 77.8 deg | ss_cold | extracted core |
 | o1 less vcmo at the loop bench's operating point | +-20 mV (own row) | -0.39 to 0.11 mV | ff_hot | extracted core |
-| first integrator settling, 0.05 %, 6 pF, slowest of four kinds of step | 0.9 us or less | 0.38 to 0.67 us | ss_hot | extracted core |
+| first integrator settling, 0.05 %, 6 pF, slowest of four kinds of step | 0.9 us or less | 0.39 to 0.66 us | ss_hot | extracted core |
 | second integrator phase margin | 55 deg or more | 88.5 to 89.9 deg | ff_hot | extracted OTA |
 | bias start-up from a 10 us ramp | 20 us or less | 4.8 to 10.1 us | ss_cold | schematic |
 | improved CDS, o1 change seen by the floating capacitor, one against two | 2 or more (own row, 3 in theory) | 2.96 to 3.05 | ss_cold | extracted core |
-| ratio error after trim, model | +-0.1 %FS | not built yet | | model |
-| model against transistors, count | +-2 | not built yet | | model |
-| decimator bench, reset test, slack, violations | | not built yet | | RTL |
+| ratio error after trim, 0.40 to 0.60, 65,536 cycles through sinc2 | +-0.1 %FS | -0.046 to -0.004 %FS | ss_hot | model |
+| ratio error after trim (stretch) | +-0.02 %FS | -0.046 to -0.004 %FS, missed at ss_hot and ff_hot | ss_hot | model |
+| ratio error before trim (stretch) | +-0.3 %FS | -0.027 to 0.019 %FS | ss_hot | model |
+| model less transistors, 256-cycle count | +-2 | -1 to 0 | ss_cold | model and extracted core |
+| model less transistors, drift at ratio 0.40 | +-0.02 %FS (own row) | -0.022 to -0.005 %FS, missed at ss_cold | ss_cold | model and extracted core |
+| model less transistors, drift at ratio 0.60 | +-0.02 %FS (own row) | -0.010 to -0.006 %FS | ss_hot | model and extracted core |
+| model less transistors, drift of the equal test pair | +-0.02 %FS (own row) | -0.001 to 0.020 %FS, missed at ss_hot | ss_hot | model and extracted core |
+| decimator bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL (Verilator, Icarus) |
+| decimator setup slack (slow library), hold slack (fast library), 5 % derate | 0 ns or more | 19.385 ns, 0.166 ns | hold | routed layout (OpenROAD, sky130hd) |
+| decimator routing, DRC and antenna violations | 0 | 0 | | routed layout |
 
-The whole runs, per corner:
+The whole runs and the model, per corner:
 
-| Corner | Count | Count, test mode | Supply current | Current from vref | Vo1 range |
-|---|---|---|---|---|---|
-| tt | 116 | 128 | 301.8 uA | 8.9 uA | 0.59 to 1.18 V |
-| ss_cold | 115 | 128 | 200.0 uA | 8.9 uA | 0.53 to 1.09 V |
-| ss_hot | 115 | 128 | 305.3 uA | 8.9 uA | 0.50 to 1.08 V |
-| ff_hot | 115 | 128 | 483.9 uA | 9.0 uA | 0.62 to 1.33 V |
+| Corner | Count | Model count | Count, test mode | Supply current | Current from vref | Vo1 range | Trim (model) | Ratio error after trim (model) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 115 | 115 | 128 | 301.7 uA | 8.9 uA | 0.59 to 1.18 V | 0.016 %FS | -0.004 %FS |
+| ss_cold | 116 | 115 | 128 | 200.1 uA | 8.9 uA | 0.53 to 1.05 V | 0.019 %FS | -0.007 %FS |
+| ss_hot | 115 | 115 | 128 | 305.5 uA | 8.9 uA | 0.50 to 1.09 V | 0.019 %FS | -0.046 %FS |
+| ff_hot | 115 | 115 | 128 | 484.0 uA | 9.0 uA | 0.57 to 1.40 V | 0.016 %FS | -0.041 %FS |
+
+The trim is read from the model's equal pair at 1.8 V and 27 C of each process corner and applied at the corner's
+own supply and temperature. The kit's MIM mismatch gives the equal pair's ratio a 3 sigma spread of 0.010 %FS,
+which the trim carries into every reading. Over the model's grid of ratios and sensor sums Vo1 stays within
+vcmo +-0.5 V except for 11 cycles of the 4.1 million at ff_hot (low MIM corner, Vo1 up to 1.48 V). The model's
+pattern checks are listed in signoff/pending where they miss, with what was tried (doc/design_notes.rst, Model).
 
 In test mode vref supplies 2.7 to 3.5 uA. Vo1 stays within vcmo +-0.5 V at every corner. The loop crossover of the
 first integrator is 3.5 to 5.2 MHz and that of the second 2.8 to 4.6 MHz. The clock generator's own rows (gaps
@@ -68,8 +81,8 @@ signoff/ota_ab.toml, SIGNOFF PASS each).
 ![first integrator layout](doc/integ1_layout.png)
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. signoff/moorc.toml ends in SIGNOFF OPEN,
-because the model and the decimator are not built yet. `signoff/pending` lists every row and part that is not
-met or not built yet, with its reason.
+because two of the model's own pattern checks miss at one corner each. `signoff/pending` lists every row and part
+that is not met, with its reason and best figure.
 
 ## Use
 
