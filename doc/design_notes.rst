@@ -230,6 +230,11 @@ Simulation time
   simulate the merged netlists. The first integrator's phase margin moved from 77.40 to 77.76 degrees at tt with
   the merge (bench ota1_loop), because the model treats nf fingers a little differently from separate devices.
 
+* The CI of commit f1e94eb took 29.5 minutes for the sign-off alone against the 30 minutes of the plan, and
+  model_check ran integ1_pattern a second time beside the bench of that name. The two pattern rows are now read
+  from model_check's run of the deck, and the model bench characterises the corner and the tester's conditions
+  at once, which took its ss_hot run from 2.7 to 2.0 minutes. Bench model at ss_hot and model_check at tt.
+
 CI cost
 -------
 
@@ -240,8 +245,9 @@ above. That run took 128 core-minutes by ``time`` and 19.7 minutes. The last col
 and their faults. Its lines are the user time of single ``signoff sim`` runs of each new bench at tt and ss_hot,
 scaled to the corners that CI runs, and the totals are the user time of the whole ``make signoff`` of commit
 3f2efaf (186 core-minutes, 28.0 minutes on 8 cores) and of commit f1e94eb, whose 0.40 pattern runs five cycles
-longer in integ1_pattern and in model_check (199 core-minutes, 29.5 minutes). On 2 cores the sign-off would take
-about 100 minutes of CI's 120.
+longer in integ1_pattern and in model_check (199 core-minutes, 29.5 minutes). The clean-clone ``bash .ci/run``
+of commit 3e980e1, with the pattern rows read through model_check, took 197 core-minutes and 28.8 minutes. On 2
+cores it would take about 100 minutes of CI's 120.
 
 .. list-table::
    :header-rows: 1
@@ -305,4 +311,4 @@ about 100 minutes of CI's 120.
      -
      - 308
      - 128
-     - 199 by ``time``
+     - 197 by ``time`` (clean-clone CI of 3e980e1)

@@ -20,7 +20,8 @@ finite-gain error on the sensor's common plate.
 
 ## Results
 
-Every figure below comes from the whole `make signoff` of commit f1e94eb, run on this machine, at the four
+Every figure below comes from the `signoff run signoff/moorc.toml` of the clean-clone `bash .ci/run` of commit
+3e980e1 (28.8 minutes and 197 core-minutes on 8 cores), which doc/datasheet.md also reads, at the four
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C), with the
 drawn first integrator and OTA simulated from their extractions and the other blocks as schematics with estimated
 wire loads. The worst corner is named.
