@@ -1,6 +1,6 @@
 CONFIG := signoff/moorc.toml
-CONFIGS := signoff/ota_ab.toml signoff/integ1.toml $(CONFIG)
-BLOCK_BENCHES := integ1_step integ1_cds ota1_loop ota2_loop bias_startup clockgen_timing
+CONFIGS := signoff/ota_ab.toml signoff/integ1.toml signoff/testcaps.toml $(CONFIG)
+BLOCK_BENCHES := integ1_step integ1_cds ota1_loop ota2_loop refs_loop bias_startup vref_first clockgen_timing
 WHOLE_BENCHES := modulator testmode testmode_gain
 
 .PHONY: typ corners mc crossings model logic testmode datasheet core pytest signoff test
@@ -9,13 +9,13 @@ typ: core
 	signoff sim $(CONFIG) modulator --corner tt
 
 corners: core
-	signoff sim $(CONFIG) $(WHOLE_BENCHES) $(BLOCK_BENCHES) integ1_charge integ1_trim integ1_pattern --samples 0
+	signoff sim $(CONFIG) $(WHOLE_BENCHES) $(BLOCK_BENCHES) integ1_charge integ1_trim pattern_tester --samples 0
 
 mc: core
 	signoff sim $(CONFIG) integ1_charge
 	signoff sim $(CONFIG) integ1_pattern --corner tt --samples 20
 
-core: build/extracted/integ1.merged.spice build/extracted/ota_ab.merged.spice
+core: build/extracted/integ1.merged.spice build/extracted/ota_ab.merged.spice build/extracted/testcaps.merged.spice
 
 # Magic's extraction holds every finger as a device of its own; the benches simulate the merged netlists
 build/extracted/%.merged.spice: build/layout/%.gds
@@ -28,7 +28,13 @@ build/layout/ota_ab.gds: layout/ota_ab.py
 build/layout/integ1.gds: layout/integ1.py layout/ota_ab.py
 	python3 layout/integ1.py $@
 
+build/layout/testcaps.gds: layout/testcaps.py layout/integ1.py layout/ota_ab.py
+	python3 layout/testcaps.py $@
+
 doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
+doc/testcaps_layout.png: build/layout/testcaps.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passive_low ff_hot_passive_high

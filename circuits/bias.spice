@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib1 ib2 vcmi vcmg vcmo
+.subckt bias vdd vss ib1 ib2 vcmi vcmi_fb vcmg vcmg_fb vcmo vcmo_fb
 
 * beta multiplier, 2.5 uA a branch
 * the pmos mirror is lvt because a regular pmos needs about 1.3 V of vsg at ss_cold, which leaves the
@@ -47,28 +47,46 @@ XCI vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * vcmi buffer
 * the ota input pairs kick vcmi through their gate capacitance at every phase edge, and behind the divider
 * alone that kick was still decaying at the end of phase 2. the follower recovers it in about 0.1 us.
+* each follower's output and the gate that it feeds back to are separate pins (vcmi and vcmi_fb), joined one
+* level up, so that a bench can break its loop at the ports.
 XMU1 tailu vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMU2 tailu vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMQ1 nq vcmiref tailu tailu sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, most gm for the 10 uA
-XMQ2 vcmi vcmi tailu tailu sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMQ2 vcmi vcmi_fb tailu tailu sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMQ3 nq nq vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vgs near vcmi, so both drains sit alike
 XMQ4 vcmi nq vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCIO vcmi vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * vcmo divider, half of vdd
-* decoupled to both rails in the divider ratio, so vcmo follows the supply ramp without the 20 us
-* time constant of the divider. co1 is larger by about the plate load expected on vcmo.
+* decoupled to both rails alike, so the tap follows the supply ramp without the 20 us time constant of the
+* divider
 XRO1 vdd ro1 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO2 ro1 ro2 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO3 ro2 ro3 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO4 ro3 ro4 vss sky130_fd_pr__res_high_po w=0.5 l=120
-XRO5 ro4 vcmo vss sky130_fd_pr__res_high_po w=0.5 l=120
-XRO6 vcmo ro6 vss sky130_fd_pr__res_high_po w=0.5 l=120
+XRO5 ro4 vcmoref vss sky130_fd_pr__res_high_po w=0.5 l=120
+XRO6 vcmoref ro6 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO7 ro6 ro7 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO8 ro7 ro8 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO9 ro8 ro9 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO10 ro9 vss vss sky130_fd_pr__res_high_po w=0.5 l=120
-XCO1 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+XCR1 vdd vcmoref sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCR2 vcmoref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* vcmo buffer
+* in reset the second integrator's input capacitors take charge from vcmo in every cycle and hand it to o1,
+* which sits at vcmi then. behind the divider's 200 kohm that mean load of about 0.25 uA left vcmo 40 to 52 mV
+* low when reset ended, whatever its decoupling. the follower holds it within 3 mV. the pair is nmos because
+* vcmo is mid-rail, where a pmos pair leaves its tail too little headroom at 1.62 V.
+XMV1 tailo vn vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV2 tailo vn vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV3 tailo vn vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMV4 tailo vn vss vss sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMO1 no vcmoref tailo vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMO2 vcmo vcmo_fb tailo vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMO3 no no vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMO4 vcmo no vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCO1 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=155 l=155
 XCO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=155 l=155
 
 * vcmg follower
@@ -82,7 +100,7 @@ XMT4 tail vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=1 ad=9.28 as=9.28 p
 XMT5 tail vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMT6 tail vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMP1 nd vcmi tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58
-XMP2 vcmg vcmg tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58
+XMP2 vcmg vcmg_fb tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58
 XMN1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMN2 vcmg nd vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
@@ -122,5 +140,8 @@ Cwire_ro8 ro8 vss 2f
 Cwire_ro9 ro9 vss 2f
 Cwire_tail tail vss 5f
 Cwire_nd nd vss 3f
+Cwire_vcmoref vcmoref vss 5f
+Cwire_tailo tailo vss 3f
+Cwire_no no vss 3f
 
 .ends bias

@@ -5,11 +5,13 @@
 * sensor plate drive
 * the gates to vref are low-threshold because at 1.62 V and -40 C a regular pair is tens of kilohms near
 * mid-rail and the regular pmos barely conducts at vref
+* The pull-ups sit in a well of their own on vref, which nothing in it exceeds, so that a reference that
+* rises before vdd cannot forward-bias their sources into the well and back-power vdd.
 XMup1n s1 u1 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XMup1p s1 u1b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XMup1p s1 u1b vref vref sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 XMdown1 s1 l1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ 100 ohm, 16 pF settles in 20 ns
 XMup2n s2 u2 vref vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XMup2p s2 u2b vref vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+XMup2p s2 u2b vref vref sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 XMdown2 s2 l2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * common plate held on vcmg in phase 1
@@ -70,6 +72,17 @@ XMh2g sc h2 k2g vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8
 XMh2a a h2 k2a vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCh2_1 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46
 XCh2_2 k2a k2g sky130_fd_pr__cap_mim_m3_1 W=31.46 L=31.46
+
+* leakage balance
+* At 125 C the n+ junctions of the switches lose about 0.16 nA from a, 0.23 nA from sc and 45 pA from each
+* plate of an idle hold capacitor, and the floating hold capacitor carries a's share onto sc, where the sensor
+* and its cable multiply it. The p+ sides of these pmos, which never conduct, return as much from their well,
+* because the kit gives the p+ sidewall in the n-well nearly the activation of the n+ junction in the substrate.
+XMbalancea a vdd a vdd sky130_fd_pr__pfet_01v8 W=10.6 L=0.15 nf=1 ad=3.074 as=3.074 pd=21.78 ps=21.78 $ 11.2 um of sidewall a side, 81 pA each at 125 C
+XMbalancek k1a vdd k2a vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ one side a plate, as much as its switch's drain
+XMbalanceg k1g vdd k2g vdd sky130_fd_pr__pfet_01v8 W=5.6 L=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMbalancesc1 sc vdd vcmg vdd sky130_fd_pr__pfet_01v8 W=15 L=0.15 nf=2 ad=4.35 as=2.175 pd=31.16 ps=15.58 $ sc on the outer sides, 0.12 nA at 125 C
+XMbalancesc2 sc vdd vcmg vdd sky130_fd_pr__pfet_01v8 W=15 L=0.15 nf=2 ad=4.35 as=2.175 pd=31.16 ps=15.58
 
 * first ota
 Xota vcmi inn out ib1 vdd vss ota_ab

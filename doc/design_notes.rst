@@ -47,6 +47,23 @@ Bias and references
   after. The follower's two tail units of 5 uA take the bias block past the plan's 50 uA for the bias and
   references (42 uA before, by the operating point at tt).
 
+* With bias_startup loading vcmo as the whole runs do in reset (the second integrator's network with its OTA,
+  phases from 11 us, Cf1 through its reset switch), vcmo was 40 to 47 mV below its final value when reset ended
+  at 30.5 us, and the tt whole run showed 52 mV. In reset o1 sits at vcmi, so the 1.5 pF of input capacitors of
+  the second integrator carry charge from vcmo to o1 in every cycle, a mean load of about 0.25 uA behind the
+  divider's 202 kohm, which no ratio of decoupling removes. A top capacitor 12 pF larger still left -24 mV at tt
+  and -20 mV at ss_cold. vcmo now comes from a 10 uA follower with an nmos pair from a decoupled divider tap,
+  and sits 1.7 to 2.7 mV low when reset ends at every corner (row vcmo_reset). The follower's tail loads vn, so
+  the bias takes 6.9 to 10.6 us to start against 4.8 to 10.1 us. Bench bias_startup, every corner, and a scratch
+  reset deck of the whole modulator at tt (0.8992 V at 30.5 us, 0.9010 V at 80 us, against 0.8485 V before).
+* The vcmi buffer, the vcmg follower and the new vcmo follower have 88 to 91 degrees of phase margin in both
+  phases at every corner on their real loads, as single-pole loops. The bias has loop pins for each (the output
+  and the gate it feeds back to), joined in moorc_frontend. Bench refs_loop, every corner.
+* With the drive pull-ups and the test pairs' transmission gates in wells on vdd, a vref that rises 100 us before
+  vdd pushed 2.7 mA (tt) to 4.0 mA (ff_hot) into a 10 ohm vdd source, which rose to 27 to 40 mV. The test pairs'
+  gates carried 3 % of it. With both wells on vref, 6 to 13 nA of leakage is left. The bias and vcmo were right
+  after vdd rose in either case. Bench vref_first at tt and ff_hot.
+
 Clock generator
 ---------------
 
@@ -123,6 +140,18 @@ Layout
 * Magic counts metal 4 over a capm as wiring capacitance between the plates, about 0.29 fF/um2 on top of the
   device model: 94.5 fF on the OTA's Miller capacitor (4 %, about 1 degree of ota2_pm) and 130 fF on Cf1 (0.4 %).
   The capm shields that area, so the extraction errs towards larger capacitors. It was left as extracted.
+
+* Test pairs: without a met3 shield on vss under the run of c1 along the equal pair, the gain pair read
+  +10.5 ppm against +2.4 ppm at tt. The shield stays. ``signoff run signoff/testcaps.toml`` and a scratch copy
+  of the script.
+* Test pairs: the first DRC run found bare via1 and via2 cuts on 0.3 um lines, npc spacing between the decode
+  straps at 1.8 um pitch and met3 spacing on the c0 via stacks. The cuts got the core script's via pads, the
+  gates a 1.9 um pitch and the stacks a met3 bar. The first LVS found tsel shorted to tselb by a via1 on the
+  tsel pin. ``signoff run signoff/testcaps.toml``.
+* Test pairs: the first ratio bench quantised its charges, because meas keeps seven digits and about 261 pA of
+  leakage into g at the hot corners held its 1 pF meter near -261 V (the equal pair read exactly 0 at ss_hot).
+  The bench meters on 1 nF and reads the levels from a 1 ns grid. A 1 fF capacitor from d1 to g then moved the
+  equal pair by -49 ppm, as expected. Bench testcaps_ratio at tt and ss_hot.
 
 First integrator benches
 ------------------------
@@ -234,6 +263,35 @@ Simulation time
   model_check ran integ1_pattern a second time beside the bench of that name. The two pattern rows are now read
   from model_check's run of the deck, and the model bench characterises the corner and the tester's conditions
   at once, which took its ss_hot run from 2.7 to 2.0 minutes. Bench model at ss_hot and model_check at tt.
+
+* The decks of the whole runs, the step, pattern, charge, trim and loop benches did not set ngspice's thread
+  count, and ngspice ran two OpenMP threads. integ1_trim at tt then took 231 s of core time in 122 s, against
+  159 s on one thread (scratch reruns of its composed deck), and with eight benches on the machine the threads
+  fought for cores, which is why it took 9 to 10 minutes a corner in the CI of commit 53e569d. Every deck now sets
+  one thread, and command benches run one simulation at a time.
+* The klu solver gives the same time points and iterations as the default solver and takes about a fifth off
+  the run time of a transient of this size (scratch 100 us runs of the whole modulator at tt: 71 s and 57 s).
+  Every transient deck uses it. It breaks .noise, so the noise deck does not.
+* Where the time of a whole run goes, from ngspice's rusage and the time points of the tt whole run of commit
+  53e569d: 92,343 accepted and 31,775 rejected points, 565,378 iterations (4.6 a point), 283 s of the 449 s in
+  device evaluation. Of the accepted points 57 % fall within 30 ns of a clock edge, where the clock generator,
+  the comparator and the switches act, and 23 % in the quiet part of each phase, which the 20 ns step limit sets.
+* Each way tried to halve a whole run read comparator inputs the wrong way somewhere, while with the default
+  tolerances the largest input read wrong is 3.5 to 6.6 mV (the kickback). Scratch whole runs of the modulator
+  deck: reltol = 2e-3 (60,527 accepted points, 347,182 iterations) read +15.4 mV as 0 at tt; reltol = 1.5e-3
+  read +8.8 mV as 0 at tt; trtol = 10 read -107 mV as 1 at ff_hot; the trapezoidal rule made 6 to 30 errors at
+  every corner, up to 105 mV; a 100 ns step limit in the quiet parts (530,029 iterations at tt) read -166 mV as 1
+  at ff_hot. A larger Newton iteration limit (itl4 = 25) changed nothing. The whole runs keep gear with the
+  default tolerances, device bypass and klu, so a whole run costs about 80 % of what it did. A comparator that
+  decides with more margin in simulation, such as one with a preamplifier, is what would let the tolerances go.
+* The characterisation behind the model ran in parallel threads and all its decks every time. It now runs one
+  deck at a time and the injection deck once for each mode that the bench needs (sensor for the modulator bench
+  and the model's grid, test for the trim at the tester's conditions, both for model_check). At tt it costs about
+  80 s of core time for the modulator bench (step 32 s, comparator 20 s, injection 23 s, loop 3 s, noise 0.3 s),
+  against about 145 s before. The step deck was also tried at a 20 ns step limit: its residues stayed within
+  2 ppm at tt, but at ff_hot vcmg 2 ns before the clock edge read 2.2 mV off, and the fit of the vcmg kick failed
+  in the modulator, model and model_check benches. It stays at 5 ns. Whole sign-off of the working tree and
+  ``signoff sim`` of integ1_step at ff_hot.
 
 CI cost
 -------

@@ -187,3 +187,120 @@ bench, run-time budgets, model inputs and trim) was reviewed once more. Each fin
      - margin
      - integ1_step forces 1, 1, 0, 0 and reports the slowest of the four kinds of step and each signed residue.
      - integ1_step at every corner
+
+Review of the drawn core, the model and the decimator
+-----------------------------------------------------
+
+With every row of the specification met, the landed design was read as netlists, benches, layout scripts and
+model, its tt whole run was read as waveforms, and runs that the project does not hold were made (a clean-clone
+CI on a slower machine, whole runs at ratios 0.40 and 0.60 and at two crossings, a pattern of three ones in
+seven on a 4:3 pF sensor with the test pair read at the tester's conditions, and the model's word noise). The
+plan's section on the work beyond the specification was then read once against the design as built (PR-1 to
+PR-5). The fixes of PR-1, PR-3, PR-4 and PR-5 belong to the drawing of the whole IP and to the modes, which come
+after this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 40 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RV-7
+     - The clean-clone CI took 418 core-minutes and 61 minutes on a slower machine, so a 2-core machine of that
+       speed would need about 210 minutes against CI's 120. Command benches started up to six simulations at
+       once, and the characterisation behind the model ran five times a corner.
+     - blocks landing on a slow machine
+     - Every deck runs one thread (decks without the setting ran two OpenMP threads, which cost integ1_trim 45 %
+       more core time alone and far more on a full machine), transients use the klu solver, command benches run
+       one simulation at a time, the injection deck runs once for each mode that a bench needs, the model's
+       step deck runs at 20 ns steps, integ1_charge and integ1_trim start their clock at 27 us, and the model
+       fault aims at the row trim_tester, held at tt alone. Looser tolerances and the trapezoidal rule, which
+       would halve the whole runs, read comparator inputs of up to 166 mV the wrong way and were dropped.
+     - cost table in the design notes; .ci/run prints its time; signoff/pending, runtime
+   * - RV-8
+     - No transistor row measured the ratio error with the trim that a tester reads at 1.8 V and 27 C. A held-out
+       pattern gave -0.071 %FS at ss_hot, and about 4 fC a cycle leaks from the summing nodes at 125 C.
+     - margin
+     - Bench pattern_tester reads the equal test pair at the tester's conditions of the corner's process and
+       three periodic patterns at the corner (0.40 on 6:4 pF, 0.60 on 4:6 pF, 0.50 on 4:4 pF with decisions
+       1, 0, 0, 1). The leak was measured junction by junction and cut on the summing nodes (design notes,
+       First integrator benches).
+     - rows tester_trim_040, tester_trim_060 and tester_trim_050 (+-0.1 %FS) with stretch rows at +-0.02 %FS
+   * - RV-9
+     - The model and the transistors differ by about 0.02 %FS at both ends of the temperature range, on
+       patterns and on the test pair.
+     - margin
+     - The pair capacitances come from the extraction, wiring included, the comparator term reads the decision
+       of its own cycle (RV-15), and model_check runs a third pattern of its own. The attempts on the
+       remaining difference are in the design notes (Model).
+     - model_check at every corner, rows model_pattern_040, model_pattern_060, model_pattern_050 and
+       model_test_pair
+   * - RV-10
+     - vcmo was 52 mV low when reset ended in the tt whole run.
+     - margin
+     - vcmo is buffered by a follower from a decoupled divider tap, because the second integrator's input
+       capacitors draw a mean current from it in reset that no decoupling of the divider alone can hold.
+     - bias_startup, row vcmo_reset (within 5 mV at 30.5 us) at every corner
+   * - RV-11
+     - If vref rises before vdd, the drive-plate pull-ups and the test pairs' transmission gates forward-bias
+       into wells on vdd and back-power vdd.
+     - margin
+     - The pull-ups of the first integrator and the PMOS of the test pairs' gates sit in n-wells on vref, which
+       no terminal of theirs exceeds.
+     - bench vref_first (vref 100 us ahead of vdd) at tt and ff_hot
+   * - RV-12
+     - testcaps, the reference of the trim, was not drawn.
+     - margin
+     - layout/testcaps.py draws both pairs common-centroid in two dimensions as mirror halves with a ring of
+       dummies, and the model takes the pair values from its extraction.
+     - signoff/testcaps.toml: DRC, LVS, extraction, rows equal_pair and gain_pair (+-20 ppm) at every corner
+   * - RV-13
+     - No bench showed the stability of the vcmi buffer or the vcmg follower.
+     - misses a check of the specification
+     - bias has loop pins for each buffer (the output and the gate it feeds back to), joined one level up.
+     - bench refs_loop, rows vcmi_pm and vcmg_pm (55 degrees or more) at every corner
+   * - RV-14
+     - An upset of the simulation that leaves a pattern figure inside its limit passed unseen.
+     - margin
+     - Each pattern's spread of period changes is a row.
+     - rows spread_040, spread_060, spread_050 and check_spread_040 to check_spread_050 at every corner
+   * - RV-15
+     - The comparator characterisation read the decision of the next cycle's input, 0.5 mV off.
+     - minor
+     - The offset is read from the decision of its own strobe.
+     - tb/char/comparator.sp
+   * - RV-16
+     - Resolution is not given.
+     - margin
+     - The model will print the rms of the decimated words for each decimation ratio and filter order, with a
+       sinc3 mode beside the specified sinc2.
+     - the modes work, after the whole IP is drawn
+   * - PR-1
+     - pd cannot restart the bias, whose start-up latch only a supply ramp arms.
+     - blocks leaving power-down
+     - pd will re-arm the latch.
+     - wake-up from pd at steady vdd at every corner, with the modes
+   * - PR-2
+     - A budget of 100 core-minutes cannot hold with the new jobs.
+     - misses the budget
+     - The budget is 55 % of the core time of the last landing's CI on the same machine, and each new job is
+       priced in the cost table first.
+     - cost table; .ci/run time
+   * - PR-3
+     - A drawn integ2 has no pins to break its loop at.
+     - blocks the integ2 row
+     - integ2 will get four loop pins, as integ1 has.
+     - ota2_loop on the integ2 extraction, with the whole IP drawn
+   * - PR-4
+     - sinc2 does not blank its words on pd.
+     - corrupts words
+     - pd will be a synchronised input of sinc2, with valid low while it is high and for two windows after.
+     - logic bench case with pd, with the modes
+   * - PR-5
+     - A trim stored in counts at ratio 512 is wrong at other ratios.
+     - misses ratio_error at other ratios
+     - The trim will be stored as a share of full scale.
+     - model bench at each ratio, with the modes

@@ -210,7 +210,7 @@ def draw(layout):
     ota_right = 1.0 + ota.dbbox().width()
     ota_top = base + ota.dbbox().height()
     axis = base + 2.0 + UNIT + 1.5
-    hold_left = ota_right + 17.5
+    hold_left = ota_right + 20.5
     hold_right = hold_left + 2 * UNIT + 1.2
     cf1_bottom = axis + 1.5 + UNIT + 3.14
     rows = {"h1": 1.75, "p1e": 2.95, "h2": 4.15}
@@ -305,6 +305,22 @@ def draw(layout):
     turn(c, gap_a["o1"], unity.y + 1.5, right)
     for net, device in (("h1", h1a), ("h2", h2a), ("p1e", fa), ("p1eb", dummy)):
         c.line("met2", [(gap_a[net], rows.get(net, base - 1.05)), (gap_a[net], device.middle)], 0.3)
+
+    # leakage balance between the phase lines and the hold capacitors, gates and well on vdd
+    band = gap_a["p1eb"] + 0.6
+    balance_a = Mos(c, band + 1.21, axis - 5.3, 10.6, 0.15, 1, "p", strap="below", reach=(0.3, 0.3))
+    balance_k = Mos(c, band + 3.21, axis - 2.8, 5.6, 0.15, 1, "p", strap="below", reach=(0.3, 0.3))
+    balance_ring = ring(c, *around([balance_a, balance_k]), kind="n")
+    c.line("met1", [(corridor["a"], axis), (balance_a.metal[1][2], axis)], 0.3)
+    balance_k.tie(0, "met3", k2a_y)
+    balance_k.tie(1, "met3", k1a_y)
+    for device in (balance_a, balance_k):
+        x_pad, y_pad = device.gate("left")
+        c.line("met1", [(x_pad, y_pad), (x_pad, balance_ring[1] + 0.2)], 0.3)
+    x = band + 0.5
+    via(c, "met1", "met3", x, vdd_y)
+    c.line("met3", [(x, vdd_y), (x, balance_ring[1] + 0.2)], 0.4)
+    via(c, "met1", "met3", x, balance_ring[1] + 0.2)
 
     # o1, rs and rsb over the a switches to the series gate
     over = {"o1": a_ring[3] + 0.8, "rs": a_ring[3] + 1.5, "rsb": a_ring[3] + 2.2}
@@ -403,9 +419,9 @@ def draw(layout):
     c.line("met3", [(left_g, fg.y + 1.5), (fg.centre(1), fg.y + 1.5)], 0.4)
     via(c, "met3", "met4", left_g, fg.y + 1.5)
 
-    # sc up the right side of the ring and out to the edge
+    # sc up the right side of the ring and out to the edge, past the leakage balance
     sc_x = g_ring[2] + 0.6
-    edge = sc_x + 2.5
+    edge = sc_x + 8.1
     c.outline = (0, 0, edge, 1e6)
     sc_bus = fg.bus([0, 2], fg.y + 3.0, fg.y + 4.4)
     c.box("met2", sc_bus[0], sc_bus[1], sc_x + 0.2, sc_bus[3])
@@ -429,6 +445,30 @@ def draw(layout):
     via(c, "met1", "met3", x, g_ring[1] + 0.2)
     c.line("met3", [(x, g_ring[1] + 0.2), (x, vss_y)], 0.4)
     via(c, "met1", "met3", x, vss_y)
+
+    # leakage balance on the bottom plates and sc, right of the sc line, gates and well on vdd
+    band = sc_x + 0.6
+    balance_g = Mos(c, band + 1.21, axis - 2.8, 5.6, 0.15, 1, "p", strap="above", reach=(0.3, 0.3))
+    balance_sc = [Mos(c, band + 1.21 + 2.37 * i, axis - 12.7, 7.5, 0.15, 2, "p", strap="below", reach=(0.3, 0.3))
+                  for i in range(2)]
+    balance_ring = ring(c, *around([balance_g, *balance_sc]), kind="n")
+    for device, column, y in ((h2g, 0, axis - 1.86), (h1g, 1, axis + 1.86)):
+        c.box("met3", device.centre(0), y - 0.5, balance_g.centre(column) + 0.2, y + 0.5)
+        balance_g.tie(column, "met3", y)
+    y = hold.y + 2.5
+    c.line("met2", [(sc_x, y), (balance_sc[-1].centre(2), y)], 0.3)
+    for device in balance_sc:
+        for column in (0, 2):
+            via(c, "met1", "met2", device.centre(column), y)
+        via(c, "met1", "met2", device.centre(1), low)
+        x_pad, y_pad = device.gate("left")
+        c.line("met1", [(x_pad, y_pad), (x_pad, balance_ring[1] + 0.2)], 0.3)
+    x_pad, y_pad = balance_g.gate("left")
+    c.line("met1", [(x_pad, y_pad), (x_pad, balance_ring[3] - 0.2)], 0.3)
+    x = band + 0.5
+    via(c, "met1", "met3", x, vdd_y)
+    c.line("met3", [(x, vdd_y), (x, balance_ring[1] + 0.2)], 0.4)
+    via(c, "met1", "met3", x, balance_ring[1] + 0.2)
 
     # channel, p1e between the hold enables
     for i, (net, y) in enumerate(rows.items()):
@@ -488,11 +528,9 @@ def draw(layout):
         c.line("met4", [(spine[net], exits[net]), (edge, exits[net])], 0.6)
         pins[net] = ("met4", edge - 1.2, exits[net] - 0.3, edge, exits[net] + 0.3)
 
-    # drive supplies: vdd up from the channel, vss from the sc ring
-    x = drive_p[2] - 0.45
-    via(c, "met1", "met3", x, vdd_bus[0] + 0.6)
-    c.line("met3", [(x, vdd_bus[0] + 0.6), (x, drive_p[1] + 0.2)], 0.4)
-    via(c, "met1", "met3", x, drive_p[1] + 0.2)
+    # drive supplies: the pull-ups' well from the vref spine, vss from the sc ring
+    c.line("met3", [(spine["vref"], drive_p[1] + 0.2), (spine["vref"], exits["vref"])], 0.4)
+    via(c, "met1", "met3", spine["vref"], drive_p[1] + 0.2)
     x = left + 0.5
     c.line("met1", [(x, g_ring[3] - 0.2), (g_ring[0] + 0.6, g_ring[3] - 0.2)], 0.4)
     via(c, "met1", "met3", x, g_ring[3] - 0.2)

@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +16,10 @@ from .stream import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "moorc_model.sv", ROOT / "model" / "model_top.sv", ROOT / "rtl" / "sinc2.sv"]
-DECKS = {"step": "tb/integ1_step.sp", "injection": "tb/char/injection.sp", "noise": "tb/char/noise.sp",
-         "comparator": "tb/char/comparator.sp", "loop": "tb/ota1_loop.sp"}
+DECKS = {"step": "tb/integ1_step.sp", "noise": "tb/char/noise.sp", "comparator": "tb/char/comparator.sp",
+         "loop": "tb/ota1_loop.sp"}
+INJECTION = "tb/char/injection.sp"
+MODES = ("sensor", "test")
 KINDS = ("01", "11", "10", "00")
 CYCLES = 65536
 FULL_SCALE = 512 * 512
@@ -60,10 +61,10 @@ def need(found, names, source):
     return [found[name] for name in names]
 
 
-def run_deck(deck, header, netlist, folder):
+def run_deck(deck, header, netlist, folder, settings=()):
     """Runs one plain deck through the corner's header and netlist in a folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = compose(ROOT / deck, header, netlist, [])
+    text = compose(ROOT / deck, header, netlist, list(settings))
     path = folder / Path(deck).name
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -137,12 +138,13 @@ def mim_between(text, capacitor, first, second):
     return total
 
 
-def parasitic(text, net):
-    """Sum of the plain capacitors that touch a net of a subcircuit (extracted or estimated wiring)."""
+def parasitic(text, net, exclude=()):
+    """Sum of the plain capacitors that touch a net of a subcircuit (extracted or estimated wiring), less those
+    to the nets excluded."""
     total = 0.0
     for line in text.splitlines():
         words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC" and net in words[1:3]:
+        if len(words) >= 4 and words[0][0] in "cC" and net in words[1:3] and not set(words[1:3]) & set(exclude):
             match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3], re.I)
             if not match:
                 raise ModelError(f"unreadable capacitor '{line.strip()}'")
@@ -150,11 +152,26 @@ def parasitic(text, net):
     return total
 
 
+# each driven plate of the test pairs and the nets that take its charge: its pair's common node and g
+COMMON = {"t01": ("c0", "g"), "t02": ("c0", "g"), "t11": ("c1", "g"), "t12": ("c1", "g")}
+
+
 def test_pairs(netlist, capacitor):
-    """Capacitance and mismatch variance on each driven plate of the two test pairs."""
+    """Capacitance and mismatch variance on each driven plate of the two test pairs.
+
+    In an extraction the wiring between a driven plate and the nets that take its charge adds to the units.
+    """
     plates = {"t01": [0.0, 0.0], "t02": [0.0, 0.0], "t11": [0.0, 0.0], "t12": [0.0, 0.0]}
     for line in subcircuit(netlist, "testcaps").splitlines():
         words = line.split()
+        if len(words) >= 4 and words[0][0] in "cC":
+            for plate, nets in COMMON.items():
+                if plate in words[1:3] and set(words[1:3]) & set(nets):
+                    match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3], re.I)
+                    if not match:
+                        raise ModelError(f"unreadable capacitor '{line.strip()}'")
+                    plates[plate][0] += float(match[1]) * SUFFIX[match[2].lower()]
+            continue
         if len(words) < 4 or not words[3].lower().endswith("cap_mim_m3_1"):
             continue
         size = dict(re.findall(rf"\b([wl])\s*=\s*({NUMBER})", line, re.I))
@@ -192,12 +209,18 @@ def fit_kick(before, phase1, phase2, charges, rest):
     return float(left), float(per_coulomb), phase2_left
 
 
-def characterise(header, netlist, folder):
-    """Model parameters at the corner of the header, from the block benches."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {name: pool.submit(run_deck, deck, header, netlist, folder / name) for name, deck in DECKS.items()}
-        results = {name: job.result() for name, job in jobs.items()}
-    step, injection, noise, comparator, loop = (results[name] for name in DECKS)
+def characterise(header, netlist, folder, modes=MODES):
+    """Model parameters at the corner of the header, from the block benches, one simulation at a time.
+
+    The injection deck runs once for each mode that the caller needs (sensor, test), and the terms of a mode
+    left out stay zero.
+    """
+    results = {name: run_deck(deck, header, netlist, folder / name) for name, deck in DECKS.items()}
+    for mode in modes:
+        results[f"injection_{mode}"] = run_deck(INJECTION, header, netlist, folder / f"injection_{mode}",
+                                                [("test", int(mode == "test"))])
+    step, noise, comparator, loop = (results[name] for name in DECKS)
+    injection = results[f"injection_{modes[0]}"]
     params = {}
     vdd = float(need(figures(Path(header).read_text().replace(".param ", "")), ["vdd"], header)[0])
     vref = float(need(figures(Path(header).read_text().replace(".param ", "")), ["vref"], header)[0])
@@ -223,15 +246,20 @@ def characterise(header, netlist, folder):
     plates = test_pairs(netlist, capacitor)
     for name, node in (("c1_equal", "t01"), ("c2_equal", "t02"), ("c1_gain", "t11"), ("c2_gain", "t12")):
         params[name] = plates[node][0]
-    plate = parasitic(core, "sc") + parasitic(subcircuit(ROOT / "circuits" / "moorc.spice", "moorc_frontend"), "g")
+    # the test plates' wiring to g and c0 counts in the pairs (test_pairs)
+    pairs = subcircuit(netlist, "testcaps")
+    plate = (parasitic(core, "sc") + parasitic(subcircuit(ROOT / "circuits" / "moorc.spice", "moorc_frontend"), "g")
+             + parasitic(pairs, "g", exclude=COMMON))
     params["cs_sensor"] = CABLE + plate
-    params["cs_test"] = plate + parasitic(subcircuit(netlist, "testcaps"), "c0")
+    params["cs_test"] = plate + parasitic(pairs, "c0", exclude=COMMON)
 
     # settling residue and injection of each kind of step
     for kind in KINDS:
         params[f"residue_ppm_{kind}"] = need(step, [f"residue_{kind}_ppm"], "integ1_step")[0]
-        params[f"injection_sensor_{kind}"] = need(injection, [f"injection_sensor_{kind}_uv"], "injection")[0] * 1e-6
-        params[f"injection_test_{kind}"] = need(injection, [f"injection_test_{kind}_uv"], "injection")[0] * 1e-6
+        for mode in MODES:
+            found = results.get(f"injection_{mode}")
+            value = 0.0 if found is None else need(found, [f"injection_{kind}_uv"], f"injection, {mode}")[0]
+            params[f"injection_{mode}_{kind}"] = value * 1e-6
 
     # vcmg: drive charge of each kind in phase 1 (c1 precharged for y = 1, c2 returned after y = 0)
     charges = [vref * STEP_SENSOR * (int(kind[1]) - (1 - int(kind[0]))) for kind in KINDS]
@@ -331,12 +359,14 @@ def ratio_grid(binary, params, folder):
 
 
 def ratio_main(header, netlist, folder):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        corner = pool.submit(characterise, header, netlist, folder / "corner")
-        tester = None if at_tester() else pool.submit(characterise, tester_header(header, folder / "tester"),
-                                                             netlist, folder / "tester")
-        corner_params, plates = corner.result()
-        tester_params = corner_params if tester is None else tester.result()[0]
+    # the grid runs in sensor mode at the corner, the trim and the test words in test mode at the tester's
+    if at_tester():
+        corner_params, plates = characterise(header, netlist, folder / "corner")
+        tester_params = corner_params
+    else:
+        corner_params, plates = characterise(header, netlist, folder / "corner", ("sensor",))
+        tester_params, _ = characterise(tester_header(header, folder / "tester"), netlist, folder / "tester",
+                                        ("test",))
     corner_file = write_params(corner_params, folder / "params_corner.txt")
     tester_file = write_params(tester_params, folder / "params_tester.txt")
     binary = build(folder)
@@ -374,7 +404,7 @@ def agreement(deck, header, netlist, folder, cycles):
     """The model's count over the same cycles as a whole-modulator deck, from the same reset."""
     text = (ROOT / deck).read_text() if not Path(deck).is_absolute() else Path(deck).read_text()
     c1, c2 = deck_param(text, "csensor1"), deck_param(text, "csensor2")
-    params, _ = characterise(header, netlist, folder)
+    params, _ = characterise(header, netlist, folder, ("sensor",))
     binary = build(folder)
     found = run_model(binary, write_params(params, folder / "params_corner.txt"), c1=c1, c2=c2, cycles=cycles)
     return int(need(found, ["count"], "model")[0])
@@ -398,15 +428,10 @@ def environment():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m moorc.model", description=__doc__)
-    parser.add_argument("task", choices=["ratio", "check"])
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     header, netlist, folder = environment()
     try:
-        if args.task == "ratio":
-            ratio_main(header, netlist, folder)
-        else:
-            from . import pattern
-            pattern.check_main(header, netlist, folder)
+        ratio_main(header, netlist, folder)
     except (ModelError, MeasureError) as error:
         sys.exit(f"model: {error}")
 

@@ -4,7 +4,6 @@ import argparse
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,14 +85,12 @@ def main(argv=None):
     except KeyError as error:
         sys.exit(f"{error} is not set: run this through 'signoff sim' or 'signoff run'")
     settings = [tuple(item.split("=", 1)) for item in args.set]
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        agreement = pool.submit(model.agreement, args.deck, Path(header), Path(netlist), Path(folder) / "model",
-                                CYCLES) if args.model else None
-        raw = simulate(compose(args.deck, header, netlist, settings), Path(folder))
-        figures, bits = measure(raw, vdd)
-        if agreement is not None:
-            figures["count_model"] = agreement.result()
-            figures["count_diff"] = figures["count_model"] - figures["count"]
+    raw = simulate(compose(args.deck, header, netlist, settings), Path(folder))
+    figures, bits = measure(raw, vdd)
+    if args.model:
+        figures["count_model"] = model.agreement(args.deck, Path(header), Path(netlist), Path(folder) / "model",
+                                                 CYCLES)
+        figures["count_diff"] = figures["count_model"] - figures["count"]
     (Path(folder) / "bits.txt").write_text("".join(map(str, bits)) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,28 +2,45 @@ bias start-up from a 10 us supply ramp, loaded by both otas and the plates of th
 
 .include ../circuits/bias.spice
 .include ../circuits/ota_ab.spice
+.include ../circuits/integ2.spice
 
 Vdd vdd 0 PWL(0 0 10u {vdd})
-XDUT vdd 0 ib1 ib2 vcmi vcmg vcmo bias
+XDUT vdd 0 ib1 ib2 vcmi vcmi vcmg vcmg vcmo vcmo bias
 
-* both otas in unity gain, as reset holds them through start-up
+* first ota in unity gain, as reset holds it through start-up
 Vib1 bias1 ib1 0
 Vib2 bias2 ib2 0
 Xota1 vcmi out1 out1 bias1 vdd 0 ota_ab
-Xota2 vcmi out2 out2 bias2 vdd 0 ota_ab
 
-* plate loads in phase 1 of reset
-* Reset ties node a of each integrator to its ota output, so the plates that face a sit on out1 and out2.
-* vcmo carries cf1 and cf2 through the reset switches, vcmg the common plate (sensor, cable, hold
-* capacitor and wire), and the input capacitors of the second integrator sit between vcmo, vcmi and o1.
-Ccf1 vcmo out1 30p
-Ccf2 vcmo out2 1.5p
-Csample2a vcmo vcmi 1p
-Csample2b vcmi out1 0.5p
+* phases and reset in the timing of the whole runs
+* phase 2 is on while the supply ramps, the clock starts at 11 us and reset ends at 30.5 us
+Vphase1 k1 0 pulse(0 1 11.025u 2n 2n 0.975u 2u)
+Vphase2 k2 0 pulse(1 0 11.003u 2n 2n 1.02u 2u)
+Vreset kr 0 pwl(0 1 30.5u 1 30.502u 0)
+Bp1 p1 0 V = v(vdd) * v(k1)
+Bp1b p1b 0 V = v(vdd) * (1 - v(k1))
+Bp2 p2 0 V = v(vdd) * v(k2)
+Bp2b p2b 0 V = v(vdd) * (1 - v(k2))
+Brs rs 0 V = v(vdd) * v(kr)
+Brsb rsb 0 V = v(vdd) * (1 - v(kr))
+
+* second integrator with its own ota
+* In reset its input capacitors take charge from vcmo in every cycle and hand it to o1, which sits at vcmi
+* until reset ends, so vcmo carries a mean load of about 0.25 uA. Afterwards o1 swings about vcmo and that
+* load averages out, which o1 held at vcmo stands for.
+Bo1 o1 0 V = v(kr) * v(out1) + (1 - v(kr)) * v(vcmo)
+Xsecond o1 a2 o2 vcmi vcmo p1 p1b p2 p2b p1 p2 rs rsb vdd 0 integ2_network
+Xota2 vcmi a2 o2 bias2 vdd 0 ota_ab
+
+* plates of the first integrator in reset
+* Reset ties node a to the ota output, so the plates that face a sit on out1. cf1 hangs on vcmo until reset
+* ends, and vcmg carries the common plate (sensor, cable, hold capacitor and wire).
+Scf1 vcmo right rs 0 reset_switch
+Ccf1 right out1 30p
 Cplate vcmg 0 20p
 Chold vcmg out1 4p
 Cwire_g vcmg 0 30f
-Cwire_o2 out2 0 50f
+.model reset_switch sw vt=0.9 vh=0.1 ron=300 roff=1e12
 
 .control
 set num_threads=1
@@ -36,6 +53,7 @@ meas tran ib2_end avg i(vib2) from=70u to=80u
 meas tran vcmi_v avg v(vcmi) from=70u to=80u
 meas tran vcmg_v avg v(vcmg) from=70u to=80u
 meas tran vcmo_v avg v(vcmo) from=70u to=80u
+meas tran vcmo_release find v(vcmo) at=30.5u
 
 * a final current under 2 uA means that the core never started, so the level is put out of reach and
 * t_low fails rather than timing noise near zero
@@ -53,9 +71,12 @@ meas tran t_low when low=0.95 cross=last
 meas tran t_high when high=1.05 cross=last
 
 * references within 5 mV of their final levels, from the start of the ramp
-let vcmi_error = abs(v(vcmi) - vcmi_v) - 5m + start
-let vcmg_error = abs(v(vcmg) - vcmg_v) - 5m + start
-let vcmo_error = abs(v(vcmo) - vcmo_v) - 5m + start
+* Once the clock runs they are read in the last 0.1 us of each phase, because every phase edge kicks them.
+let position = time - 1u * floor(time / 1u)
+let late = (position gt 0.9u) or (time lt 11u)
+let vcmi_error = (abs(v(vcmi) - vcmi_v) - 5m) * late - 1m * (1 - late) + start
+let vcmg_error = (abs(v(vcmg) - vcmg_v) - 5m) * late - 1m * (1 - late) + start
+let vcmo_error = (abs(v(vcmo) - vcmo_v) - 5m) * late - 1m * (1 - late) + start
 meas tran vcmi_settled when vcmi_error=0 cross=last
 meas tran vcmg_settled when vcmg_error=0 cross=last
 meas tran vcmo_settled when vcmo_error=0 cross=last
@@ -66,7 +87,8 @@ let ib2_ua = 1e6 * ib2_end
 let vcmi_settle_us = 1e6 * vcmi_settled
 let vcmg_settle_us = 1e6 * vcmg_settled
 let vcmo_settle_us = 1e6 * vcmo_settled
-print t95_us ib1_ua ib2_ua vcmi_settle_us vcmg_settle_us vcmo_settle_us
+let vcmo_reset_mv = 1e3 * (vcmo_release - vcmo_v)
+print t95_us ib1_ua ib2_ua vcmi_settle_us vcmg_settle_us vcmo_settle_us vcmo_reset_mv
 .endc
 
 .end

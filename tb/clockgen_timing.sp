@@ -42,6 +42,8 @@ XMyp yload y vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 .option trtol=1
 .tran 2n 42u
 
+.option klu
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q) v(p1) v(p1e) v(p2) v(p2e) v(st) v(y) v(yp) v(rs) v(xdut.yclk) i(vdd)

@@ -16,7 +16,10 @@ cload_p1e p1e 0 250f
 cload_p2e p2e 0 150f
 cload_y y 0 20f
 
+.option klu
+
 .control
+set num_threads=1
 save v(y) v(vdd)
 tran 20n 47u
 meas tran supply find v(vdd) at=6u

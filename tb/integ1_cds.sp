@@ -23,7 +23,7 @@ cload_yp yp 0 10f
 cload_y y 0 20f
 
 * improved cds: each hold capacitor serves its own decision
-xbiastwo vdd 0 ib1two ib2two vcmitwo vcmgtwo vcmotwo bias
+xbiastwo vdd 0 ib1two ib2two vcmitwo vcmitwo vcmgtwo vcmgtwo vcmotwo vcmotwo bias
 xfirsttwo s1two s2two sctwo atwo o1two atwo o1two vref vcmitwo vcmgtwo vcmotwo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1two vdd 0 integ1
 csensor1two s1two sctwo 6p
 csensor2two s2two sctwo 4p
@@ -33,7 +33,7 @@ ccablectwo sctwo 0 10p
 cnexttwo o1two 0 1.5p
 
 * simple cds: one hold capacitor samples in every phase 1 and floats in every phase 2
-xbiasone vdd 0 ib1one ib2one vcmione vcmgone vcmoone bias
+xbiasone vdd 0 ib1one ib2one vcmione vcmione vcmgone vcmgone vcmoone vcmoone bias
 xeither p1e p2e 0 0 vdd vdd hone sky130_fd_sc_hd__or2_1
 xfirstone s1one s2one scone aone o1one aone o1one vref vcmione vcmgone vcmoone p1e p2e hone 0 u1 u1b l1 u2 u2b l2 rs rsb ib1one vdd 0 integ1
 csensor1one s1one scone 6p
@@ -46,7 +46,10 @@ cnextone o1one 0 1.5p
 * the finite-gain residue on the common plate is the change of o1 since the floating capacitor sampled,
 * divided by the ota gain (High-Accuracy Circuits for On-Chip Capacitor Ratio Testing and Sensor Readout,
 * Section 5.1); the sampling instant is read off each channel's enable
+.option klu
+
 .control
+set num_threads=1
 save v(sctwo) v(scone) v(o1two) v(o1one) v(h1) v(hone) v(vdd)
 tran 5n 47.2u
 meas tran supply find v(vdd) at=40u

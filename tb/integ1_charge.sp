@@ -6,7 +6,8 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vreference vref_source 0 pwl(0 0 10u {vref})
 rreference vref_source vref 50
-vclock clk_source 0 pulse(0 {vdd} 11u 2n 2n 998n 2u)
+* the clock starts at 27 us, because the references settle without it and reset needs two cycles
+vclock clk_source 0 pulse(0 {vdd} 27u 2n 2n 998n 2u)
 rclock clk_source clk 50
 vreset rst 0 pwl(0 {vdd} 30.5u {vdd} 30.502u 0)
 vhigh high 0 {vdd}
@@ -24,7 +25,10 @@ ctestpin1 s1t 0 10p
 ctestpin2 s2t 0 10p
 ctestpinc sct 0 10p
 
+.option klu
+
 .control
+set num_threads=1
 save v(xtest.o1)
 tran 20n 66u
 

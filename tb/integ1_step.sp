@@ -28,7 +28,10 @@ ccable1 s1 0 10p
 ccable2 s2 0 10p
 ccablec sc 0 10p
 
+.option klu
+
 .control
+set num_threads=1
 save v(xdut.o1) v(xdut.p2) v(vdd) v(xdut.vcmg)
 tran 5n 49.5u
 wrdata integ1_step_wave.txt v(xdut.o1)

@@ -18,14 +18,14 @@ vrsb rsb 0 {vdd}
 vlow low 0 0
 
 * o1 is the closed-loop output of the first ota, an ac ground here, so it is tied to vcmo
-xbias1 vdd low ib1v ib2v vcmiv vcmgv vcmov bias
+xbias1 vdd low ib1v ib2v vcmiv vcmiv vcmgv vcmgv vcmov vcmov bias
 xnetwork1 vcmov av o2v vcmiv vcmov p1 p1b p2 p2b p1e p2e rs rsb vdd low integ2_network
 xota1 vcmiv av outv ib2v vdd low ota_ab
 xquantizer1 o2v vcmov low qv qbv vdd low comparator
 vinjectv o2v outv dc 0 ac 1
 lclosev outv av 1e15
 
-xbias2 vdd low ib1i ib2i vcmii vcmgi vcmoi bias
+xbias2 vdd low ib1i ib2i vcmii vcmii vcmgi vcmgi vcmoi vcmoi bias
 xnetwork2 vcmoi ai o2i vcmii vcmoi p1 p1b p2 p2b p1e p2e rs rsb vdd low integ2_network
 xota2 vcmii ai outi ib2i vdd low ota_ab
 xquantizer2 o2i vcmoi low qi qbi vdd low comparator
@@ -35,6 +35,7 @@ lclosei outi ai 1e15
 
 * the inductors set the operating point and are open from 10 hz up
 .control
+set num_threads=1
 ac dec 20 10 1g
 let loop = (-v(outv)/v(o2v) * i(vinjecti)/(1-i(vinjecti)) - 1) / (-v(outv)/v(o2v) + i(vinjecti)/(1-i(vinjecti)) + 2)
 let loop_db = db(loop)

@@ -115,7 +115,7 @@ def test_mim_model_follows_the_kit_corner(tmp_path):
 def test_pattern_script_follows_the_deck():
     text, edges = pattern.script((model.ROOT / pattern.DECK).read_text())
     lines = [line.split() for line in text.splitlines()]
-    assert len(lines) == len(edges) == 41
+    assert len(lines) == len(edges) == 53
     by_edge = dict(zip(edges.astype(int), lines))
     assert by_edge[31][:3] == ["0", "1", "0"] and by_edge[33][:2] == ["1", "1"]
     assert by_edge[51][1] == "0" and by_edge[57][:2] == ["1", "0"]
@@ -123,16 +123,26 @@ def test_pattern_script_follows_the_deck():
     assert [float(value) for value in by_edge[81][3:]] == [6e-12, 4e-12]
     assert by_edge[77][0] == "1" and by_edge[83][0] == "0" and by_edge[87][0] == "1"
     assert [float(value) for value in by_edge[91][3:]] == [4e-12, 6e-12]
+    assert [float(value) for value in by_edge[111][3:]] == [4e-12, 6e-12]
+    assert [float(value) for value in by_edge[113][3:]] == [4e-12, 4e-12]
+    assert [by_edge[cycle][0] for cycle in range(121, 137, 2)] == list("10011001")
 
 
 def test_pattern_figures_of_a_known_drift():
     # steps of 0.2 V for a one and -0.2 V for a zero, and 10 uV of drift a cycle everywhere
-    bits = {cycle: int((cycle - 33) // 2 % 2 == 0) for cycle in range(31, 113, 2)}
+    bits = {cycle: int((cycle - 33) // 2 % 2 == 0) for cycle in range(31, 137, 2)}
     end, level = {}, 0.9
-    for cycle in range(31, 113, 2):
+    for cycle in range(31, 137, 2):
         level += (0.2 if bits[cycle] else -0.2) + 10e-6
         end[cycle] = level
+    assert pattern.drift(end, ((37, 39), (41, 43)), (37,), (39,)) == pytest.approx(100 * 10e-6 / 0.4, rel=1e-3)
+
+    # the 0.50 pattern 1, 0, 0, 1 with steps of 0.16 V and -0.16 V and 7 uV of drift a cycle
+    for cycle in range(113, 137, 2):
+        one = (cycle - 113) // 2 % 4 in (0, 3)
+        end[cycle] = end[cycle - 2] + (0.16 if one else -0.16) + 7e-6
     found = pattern.pattern_figures(end)
+    assert found["pattern_050_pct"] == pytest.approx(100 * 7e-6 / 0.32, rel=1e-3)
     assert found["test_pair_pct"] == pytest.approx(100 * 10e-6 / 0.4, rel=1e-3)
     del end[67]
     with pytest.raises(ModelError):
@@ -147,3 +157,9 @@ def test_read_trace_fails_on_a_cut_trace(tmp_path):
     trace.write_text("1 0 0.88 0.70 1.0\n2 1 0.70 0.92 0.9\n")
     with pytest.raises(ModelError):
         pattern.read_trace(trace, edges)
+
+
+def test_tester_errors_take_the_model_sign():
+    # a pattern that drifts up by 0.05 % reads 0.05 % low, and the trim adds back the test pair's -0.02 %
+    errors = pattern.tester_errors({"040": 0.05, "060": -0.01}, -0.02)
+    assert errors == pytest.approx({"040": -0.07, "060": -0.01})

@@ -3,7 +3,7 @@ vsupply vdd 0 {vdd}
 vclock clk_source 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclock clk_source clk 50
 vreset rst 0 pwl(0 {vdd} 4.5u {vdd} 4.502u 0)
-xbias vdd 0 ib1 ib2 vcmi vcmg vcmo bias
+xbias vdd 0 ib1 ib2 vcmi vcmi vcmg vcmg vcmo vcmo bias
 rib1 ib1 vdd 100k
 rib2 ib2 vdd 100k
 
@@ -21,13 +21,17 @@ cload_p1e p1e 0 250f
 cload_p2e p2e 0 150f
 cload_y y 0 20f
 
+.option klu
+
 .control
 set num_threads=1
 save v(y) v(vdd)
 tran 20n 44u
 meas tran supply find v(vdd) at=6u
 
-* first cycle whose decision is 1; y of the cycle from 9 us is the decision on the 7 us input
+* first cycle whose decision is 1
+* y is registered in the gap after its own strobe, so y read at 9.5 us holds the decision on the input of
+* the 9 us strobe, -3.5 mV
 let cycle = 0
 let first_one = -1
 while cycle < 17
@@ -40,7 +44,7 @@ while cycle < 17
   end
   let cycle = cycle + 1
 end
-let offset_mv = -4 + 0.5 * first_one - 0.25
+let offset_mv = -3.5 + 0.5 * first_one - 0.25
 if first_one < 1
   let offset_mv = 1e3
 end

@@ -6,7 +6,7 @@
 * The hold switch is on, so the common plate sits on vcmg through it. ngspice's devices are silent in a
 * transient, so the sampled noise is taken from the integrated noise of this on state.
 vsupply vdd 0 {vdd} ac 1
-xbias vdd 0 ib1 ib2 vcmi vcmg vcmo bias
+xbias vdd 0 ib1 ib2 vcmi vcmi vcmg vcmg vcmo vcmo bias
 rib1 ib1 vdd 100k
 rib2 ib2 vdd 100k
 vgate gate 0 {vdd}
