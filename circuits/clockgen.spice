@@ -68,6 +68,12 @@ XMskp2 s ck skp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1
 XMskn2 s ckb skn vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMskn1 skn sb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xq s q vdd vss clockgen_inv
+
+* estimated wire loads
+Cwire_m m vss 2f
+Cwire_mb mb vss 2f
+Cwire_s s vss 2f
+Cwire_sb sb vss 2f
 .ends
 
 .subckt clockgen clk rst q p1 p1b p1e p2 p2b p2e st h1 h2 u1 u1b l1 u2 u2b l2 rs rsb y yp vdd vss

@@ -176,6 +176,31 @@ First integrator benches
   (pattern_040_spread_uv, pattern_060_spread_uv): about 0.1 to 0.4 mV normally and several mV after an upset.
   CI runs the pattern bench at the four corners, without mismatch.
 
+* From 27 to 125 C the equal pair's drift rose by 0.031 % and the 0.40 pattern's by 0.043 % at ss, about 4 fC a
+  cycle. The n+ junctions of the switches on the summing nodes lose it: 0.38 nA from a as extracted, 0.24 nA from
+  sc, 57 pA from the left plate of Cf1 and 45 pA from each hold-capacitor plate, with under 0.01 pA through the
+  off channels. A current pulled from a costs 3 to 4 times its own charge, and one from an idle top plate 5 to 6
+  times, because the floating hold capacitor moves sc with the sensor and cable on it. PMOS devices that never
+  conduct, in an n-well on vdd, now return as much from their p+ sidewalls (XMbalancea, XMbalancek, XMbalanceg,
+  XMbalancesc1 and XMbalancesc2), since the kit gives that sidewall nearly the activation of the n+ junction. The
+  shift fell to 0.011 % (pair) and 0.013 % (0.40) at ss and to 0.016 % and 0.003 % at ff, against 0.007 % at ss
+  with no junction leakage at all. The balance on the a side alone (first attempt) left 0.014 % and 0.016 % at
+  ss. The core grew from 180 to 188.6 um in width. Scratch copies of the composed integ1_pattern decks at tt,
+  ss_hot, ff_hot and at 1.8 V and 27 C of ss and ff, and ``signoff sim`` of integ1_pattern at tt and ss_hot.
+* The balance does not bring the error with the tester's trim within 0.02 % at ss. There the 0.40 and 0.60
+  patterns already read 0.025 % and 0.023 % above the equal pair at 1.8 V and 27 C, which is no leakage, and at
+  ss_hot they read 0.038 % above it (0.032 % with no junction leakage). Same runs.
+* Magic gives a transistor whose drain and source are one net the whole net's diffusion on one terminal. The
+  injection dummy on a therefore carries 222 pA at 125 C that the layout does not have, and XMbalancea carries
+  its p+ twice, so the extraction reads a 51 pA short of balance where the layout is within 1 pA. It is left as
+  extracted. Same runs.
+* At ss_cold the y[n] flip-flop of the clock generator dropped its 1 at the falling edge of its clock while its
+  input stayed high, so that cycle drove neither plate. integ1_pattern read +13 % at 0.60 and the test-mode whole
+  run counted 124. It came and went with the time step (clean at 18 and 21 ns steps, and on a rerun), the
+  same kind of numerical flip as the comparator's latch, on flip-flop nodes that carried device capacitance alone.
+  Each internal node of the flip-flop now carries an estimated 2 fF of wiring, and the same integ1_pattern deck
+  is clean. Bench integ1_pattern and testmode at ss_cold, and clockgen_timing at ss_cold and ff_hot.
+
 Decisions of the whole runs
 ---------------------------
 
