@@ -226,8 +226,9 @@ after this work.
      - margin
      - Bench pattern_tester reads the equal test pair at the tester's conditions of the corner's process and
        three periodic patterns at the corner (0.40 on 6:4 pF, 0.60 on 4:6 pF, 0.50 on 4:4 pF with decisions
-       1, 0, 0, 1). The leak was measured junction by junction and cut on the summing nodes (design notes,
-       First integrator benches).
+       1, 0, 0, 1). The leak was measured junction by junction and balanced by the p+ junctions of PMOS devices
+       that never conduct, which cut the shift from 27 to 125 C by about three quarters (design notes, First
+       integrator benches).
      - rows tester_trim_040, tester_trim_060 and tester_trim_050 (+-0.1 %FS) with stretch rows at +-0.02 %FS
    * - RV-9
      - The model and the transistors differ by about 0.02 %FS at both ends of the temperature range, on

@@ -43,19 +43,23 @@ netlist, extracted core included, in the run folder of the bench that needs them
    * - vcmg kick: share left at the end of phase 1, volts per coulomb of drive charge, share left after phase 2
      - ``tb/integ1_step.sp``, vcmg before, at the end of phase 1 and at the end of phase 2 for each kind, fitted
    * - injected charge of each kind, sensor mode
-     - ``tb/char/injection.sp``: the sensor pins with their cable and no sensor, drive plates at vref
+     - ``tb/char/injection.sp`` with test=0: the sensor pins with their cable and no sensor, drive plates at vref
    * - injected charge of each kind, test mode
-     - ``tb/char/injection.sp``: the equal pair with vref at 0, because the pair cannot be taken out
+     - ``tb/char/injection.sp`` with test=1: the equal pair with vref at 0, because the pair cannot be taken out
    * - vcmi (as seen at node a), vcmg, vcmo
      - ``tb/char/injection.sp``, levels at the end of phase 1
    * - comparator offset
      - ``tb/char/comparator.sp``, input stepped by 0.5 mV through 2 kohm and 1.5 pF
    * - sampled noise of g (an estimate)
      - ``tb/char/noise.sp``: integrated .noise of the common plate on the hold switch, 20 pF of sensor and cable
-   * - Cf1, Ch, the test pairs, Ca, Cb, Cf2
+   * - Cf1, Ch, Ca, Cb, Cf2
      - the cap_mim_m3_1 instances of the netlist, with the kit's capacitance per area and edge shrink at the corner
+   * - the test pairs
+     - the units of the extracted test pairs as above, with the extracted wiring from each driven plate to its
+       pair's common node and to g
    * - parasitic capacitance of g
-     - the extracted core's capacitors on sc, the wire load of g, and of the test pair's common node
+     - the extracted core's capacitors on sc, the wire load of g, and the extracted wiring of g and of the test
+       pair's common node, less that of the driven plates
 
 Ngspice's devices are silent in a transient, so the noise term is the integrated noise of the on state of the
 hold switch with the plate capacitance, which is kT/C and the vcmg buffer's noise. It is an estimate, not a
@@ -73,10 +77,14 @@ at the tester's conditions, the Vo1 range over the grid, the cycles beyond vcmo 
 of the equal pair's ratio from the kit's MIM mismatch, which the trim carries into every reading. The errors of
 each grid point are written to ``ratio_error.csv`` in the run folder.
 
+Each bench runs its decks one after another, and the injection deck once for each mode that it needs: the
+modulator bench and the grid in sensor mode, the trim in test mode, and model_check in both.
+
 The bench ``model_check`` runs ``tb/integ1_pattern.sp`` on the transistors and the same decisions, sensor values
-and modes through the model, reads both with the deck's own formulas, and prints the differences. The pattern
-drifts are a check of the model and none of its inputs. It is a bench of its own so that the planted model fault
-reruns only the ratio grid.
+and modes through the model, reads both with the deck's own formulas, and prints the differences for the equal
+pair and the three patterns (0.40 on 6:4 pF, 0.60 on 4:6 pF, and 0.50 on 4:4 pF with decisions 1, 0, 0, 1, which
+kick vcmg). The pattern drifts are a check of the model and none of its inputs. The planted model fault aims at
+the row trim_tester, the model's trim at tt, so its rerun costs one corner.
 
 The modulator bench runs the model for the same 256 cycles as the transistors, with the terms characterised at its
 corner in its own run folder, and prints count_model and count_diff.
@@ -90,4 +98,6 @@ Limits of the model
   the capacitance of g is that of 10 pF of cable instead of 20 to 22 pF.
 * The vcmg buffer is linear in the model. Its levels are taken at 50 us, while in the whole runs vcmo still
   rises by about 35 mV over the first 15 cycles.
-* Leakage, the drive plates' settling and the second integrator's settling are not modelled.
+* Leakage, the drive plates' settling and the second integrator's settling are not modelled apart. The
+  injection terms are o1's change over whole cycles, so they carry the leakage of their own bench at the corner,
+  with the sensor absent (sensor mode) or vref at 0 (test mode).

@@ -27,15 +27,15 @@ ccablec sc 0 10p
 xdut vdd 0 vref clk rst test tsel s1 s2 sc y moorc
 xload y 0 0 vdd vdd ybar sky130_fd_sc_hd__inv_1
 
-* The klu solver, device bypass and a 100 ns step limit in the quiet part of each phase take the run time to
-* about half, with the default tolerances. Looser ones read inputs of 15 mV (reltol = 2e-3, tt) to 107 mV
-* (trtol = 10, ff_hot) the wrong way, and so did the trapezoidal rule.
+* Device bypass and the klu solver, with the default tolerances. Looser tolerances, the trapezoidal rule and a
+* 100 ns step limit in the quiet part of each phase each read comparator inputs of 15 to 166 mV the wrong way at
+* some corner.
 .option bypass=1 klu
 
 .control
 set num_threads=1
 save v(clk) v(rst) v(y) v(xdut.xfront.o1) v(xdut.o2) v(xdut.vcmo) v(xdut.st) i(vsupply) i(vreference)
-tran 20n 543.5u 0 100n
+tran 20n 543.5u
 rusage all
 write modulator.raw v(clk) v(rst) v(y) v(xdut.xfront.o1) v(xdut.o2) v(xdut.vcmo) v(xdut.st) i(vsupply) i(vreference)
 .endc
