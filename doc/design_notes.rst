@@ -269,6 +269,23 @@ Model
 * Icarus 13 returned 1 from ``$isunknown({dout, valid})`` for known values once the model was compiled in, so the
   reset test compares ``^{dout, valid}`` with x. Bench logic_bench.
 
+* The review found the model and the transistors about 0.02 %FS apart at both ends of the temperature range.
+  Three changes addressed it. The pair capacitances now come from the extracted test pairs with the wiring from
+  each driven plate to its pair's common node and to g (the equal pair reads 5.671 pF a side at ss_hot, 0.6 %
+  above its units alone). The comparator's offset is read from the decision of its own strobe (0.5 mV higher).
+  The leakage of the summing nodes is balanced in the circuit (First integrator benches), which took the
+  transistors' test pair at ss_hot from +0.007 % to -0.015 % and with it model_test_pair from +0.026 % to
+  +0.014 %. In the clean-clone CI of commit 4c87773 model_test_pair and the new third pattern (0.50 on 4:4 pF,
+  decisions 1, 0, 0, 1) agree within 0.014 % and 0.005 % at every corner, and model_pattern_060 within 0.015 %,
+  but model_pattern_040 reads -0.021 % at ss_cold. Bench model_check, every corner.
+* What is left follows the sensor, not the ratio or the temperature alone: at ss_cold the transistors read the
+  6:4 and 4:6 patterns +0.021 % and +0.015 % above the model, the 4:4 pattern +0.003 % and the test pair -0.005 %,
+  and at ff_hot all four agree within 0.002 %. Rerunning the model on the same decisions with its terms changed
+  one at a time moved the 0.40 prediction at ss_cold by under 0.002 % for no settling residue, twice the residue,
+  no vcmg kick or a third of the OTA gain, and by +0.015 % for no injection, so the injection term, taken with the
+  sensor absent, carries the difference. Scratch model runs with the parameters and decisions of that
+  model_check run.
+
 Simulation time
 ---------------
 
@@ -309,6 +326,10 @@ Simulation time
   at ff_hot. A larger Newton iteration limit (itl4 = 25) changed nothing. The whole runs keep gear with the
   default tolerances, device bypass and klu, so a whole run costs about 80 % of what it did. A comparator that
   decides with more margin in simulation, such as one with a preamplifier, is what would let the tolerances go.
+* The modulator bench at tt, timed side by side with that of commit 53e569d on this machine while a CI run
+  shared it, took 517 against 678 core-seconds (76 %), with the same count (115), the same model count and no
+  wrong decision. Of the 517, about 280 are the whole run and about 80 the characterisation. The plan asks for
+  half, so runtime stays on signoff/pending. Benches modulator of both trees, ``/usr/bin/time signoff sim``.
 * The characterisation behind the model ran in parallel threads and all its decks every time. It now runs one
   deck at a time and the injection deck once for each mode that the bench needs (sensor for the modulator bench
   and the model's grid, test for the trim at the tester's conditions, both for model_check). At tt it costs about
@@ -321,77 +342,87 @@ Simulation time
 CI cost
 -------
 
-Core-minutes of each CI job. The first cut's figures are from its clean-clone CI, which gave them only for the
-whole runs and integ1_charge. The column before the model is the wall time of each run in the clean-clone
-``bash .ci/run`` of commit 2f3b913, where eight simulations shared 8 cores, so it bounds the core time from
-above. That run took 128 core-minutes by ``time`` and 19.7 minutes. The last column adds the model, the decimator
-and their faults. Its lines are the user time of single ``signoff sim`` runs of each new bench at tt and ss_hot,
-scaled to the corners that CI runs, and the totals are the user time of the whole ``make signoff`` of commit
-3f2efaf (186 core-minutes, 28.0 minutes on 8 cores) and of commit f1e94eb, whose 0.40 pattern runs five cycles
-longer in integ1_pattern and in model_check (199 core-minutes, 29.5 minutes). The clean-clone ``bash .ci/run``
-of commit 3e980e1, with the pattern rows read through model_check, took 197 core-minutes and 28.8 minutes. On 2
-cores it would take about 100 minutes of CI's 120.
+Core-minutes of each CI job. The column "landed before" is the last column of the earlier table, for the tree of
+commit 53e569d, whose clean-clone CI took 207 core-minutes and 31.5 minutes on the machine it landed from (418 and
+61 on a slower one). The column "priced" is what each job was priced at before it was added, from single
+``signoff sim`` runs at tt and ss_hot scaled to the corners that CI runs, as estimated before the whole
+sign-off ran. The column "now" is the wall time of
+each run in the clean-clone ``bash .ci/run`` of commit 4c87773, where eight simulations and, for a time, two more
+shared 8 cores, so it bounds the core time from above. That run took 24.6 minutes. The total is the core time
+that ``.ci/run`` printed for commit @CI3COMMIT@: @CI3CORE@ core-minutes in @CI3MIN@ minutes. The budget is 55 % of
+207, about 114 core-minutes, and runtime stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Job
      - Runs
-     - First cut
-     - Before the model
-     - With the model
-   * - modulator, testmode, testmode_gain
+     - Landed before
+     - Estimated
+     - Now
+   * - modulator (with the characterisation for count_model), testmode, testmode_gain
      - 9 (testmode_gain at tt)
-     - 153
-     - 76.3
-     - 86 (the modulator bench characterises the model's terms beside each whole run, 2.4 each)
-   * - integ1_charge (20 mismatch samples at tt, test pair alone, 6 pairs of cycles)
+     - 86
+     - 55 (a whole run at about 80 %, and 1.3 core-minutes of characterisation)
+     - 87 (44 modulator, 36 testmode, 7 testmode_gain)
+   * - integ1_charge (20 mismatch samples at tt, clock from 27 us)
      - 20
-     - 141
-     - 21.0
      - 21
-   * - integ1_trim, integ1_pattern
-     - 4 each
-     -
-     - 19.8
-     - 21
+     - 14
+     - 16
+   * - integ1_trim (clock from 27 us)
+     - 4
+     - 21 with integ1_pattern
+     - 6
+     - 8
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
-     -
-     - 10.4
      - 9
-   * - ota1_loop, ota2_loop, bias_startup, bias fault
-     - 16
-     -
-     - 0.3
+     - 8
+     - 9
+   * - ota1_loop, ota2_loop, refs_loop, bias_startup, bias fault
+     - 20
      - 0.5
-   * - model (characterisation at the corner and at 1.8 V and 27 C, ratio grid)
+     - 0.8
+     - 0.6
+   * - vref_first (new, tt and ff_hot)
+     - 2
+     -
+     - 2.8
+     - 3.3
+   * - model (characterisation at the corner in sensor mode and at the tester's conditions in test mode, grid)
      - 4
-     -
-     -
-     - 16 (2.3 at tt, 4.7 at each other corner)
-   * - model_check (characterisation and integ1_pattern)
-     - 4
-     -
-     -
-     - 15
-   * - planted test-pair fault (model at every corner)
-     - 4
-     -
-     -
      - 16
+     - 12
+     - 13
+   * - model_check (characterisation in both modes, integ1_pattern with the 0.50 pattern)
+     - 4
+     - 15
+     - 16
+     - 17
+   * - pattern_tester (new: integ1_charge at the tester's conditions, integ1_pattern at the corner)
+     - 4
+     -
+     - 10
+     - 11
+   * - planted test-pair fault (make core, then the model at tt for trim_tester)
+     - 1
+     - 16 (four corners)
+     - 3
+     - about 2
    * - logic_bench, logic_flow, logic fault
      - 3
-     -
-     -
      - 3
-   * - pytest, make core, signoff/ota_ab.toml and signoff/integ1.toml with the layout fault
-     -
+     - 3
+     - 3
+   * - pytest, make core, signoff/ota_ab.toml, signoff/integ1.toml and signoff/testcaps.toml (new) with their
+       layout faults
      -
      - under 2
-     - under 2
+     - under 3
+     - under 3
    * - total
      -
-     - 308
-     - 128
-     - 197 by ``time`` (clean-clone CI of 3e980e1)
+     - 207 (clean-clone CI of 53e569d)
+     - 130
+     - @CI3CORE@ by ``time`` (clean-clone CI of @CI3COMMIT@)

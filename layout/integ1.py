@@ -560,9 +560,4 @@ def draw(layout):
     return c.cell
 
 if __name__ == "__main__":
-    target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/integ1.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    ota_ab.write(draw, "build/layout/integ1.gds")

@@ -352,10 +352,15 @@ def ports(cell):
     return found
 
 
-if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota_ab.gds"
+def write(draw, default):
+    """Draws a cell into a new layout and writes it to the path on the command line, or to the default."""
+    target = sys.argv[1] if len(sys.argv) > 1 else default
     layout = db.Layout()
     layout.dbu = 0.001
     draw(layout)
     os.makedirs(os.path.dirname(os.path.abspath(target)), exist_ok=True)
     layout.write(target)
+
+
+if __name__ == "__main__":
+    write(draw, "build/layout/ota_ab.gds")

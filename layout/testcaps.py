@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ota_ab  # noqa: E402
 from integ1 import Canvas, Mos, ring, via  # noqa: E402
 
 UNIT = 15.66
@@ -387,9 +388,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/testcaps.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    ota_ab.write(draw, "build/layout/testcaps.gds")

@@ -41,7 +41,7 @@ estimated wire loads. The worst corner is named. doc/datasheet.md still reads th
 | ratio error at 0.40 with the tester's trim (1.8 V, 27 C) | +-0.1 %FS (own row), +-0.02 stretch | -0.039 to -0.008 %FS, stretch missed at ss_cold and ss_hot | ss_hot | extracted core and test pairs |
 | ratio error at 0.60 with the tester's trim | +-0.1 %FS (own row), +-0.02 stretch | -0.037 to -0.009 %FS, stretch missed at ss_cold and ss_hot | ss_hot | extracted core and test pairs |
 | ratio error at 0.50 with the tester's trim | +-0.1 %FS (own row), +-0.02 stretch | -0.024 to -0.003 %FS, stretch missed at ss_hot | ss_hot | extracted core and test pairs |
-| spread of the period changes, three patterns | 1000 uV or less (own rows) | 10 to 164 uV | ss_cold | extracted core and test pairs |
+| spread of the period changes, three patterns | 500 uV or less (own rows) | 10 to 164 uV | ss_cold | extracted core and test pairs |
 | first OTA DC gain in its integrator | 66 dB or more | 76.6 to 80.1 dB | ff_hot | extracted core |
 | first integrator phase margin | 55 deg or more | 74.9 to 77.8 deg | ss_cold | extracted core |
 | o1 less vcmo at the loop bench's operating point | +-20 mV (own row) | -0.35 to 0.11 mV | ff_hot | extracted core |
