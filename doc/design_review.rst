@@ -267,8 +267,8 @@ after this work.
      - An upset of the simulation that leaves a pattern figure inside its limit passed unseen.
      - margin
      - Each pattern's spread of period changes is a row, held at 500 uV, against 10 to 164 uV in normal runs
-       and 0.6 to 227 mV in the upsets seen at ss_cold before the flip-flop of the clock generator got its wire
-       loads.
+       and 0.6 mV and 227 mV in two upset runs at ss_cold (the second traced to the flip-flop of the clock
+       generator, which now has wire loads).
      - rows spread_040, spread_060, spread_050 and check_spread_040 to check_spread_050 at every corner
    * - RV-15
      - The comparator characterisation read the decision of the next cycle's input, 0.5 mV off.
