@@ -284,7 +284,8 @@ Model
   one at a time moved the 0.40 prediction at ss_cold by under 0.002 % for no settling residue, twice the residue,
   no vcmg kick or a third of the OTA gain, and by +0.015 % for no injection, so the injection term, taken with the
   sensor absent, carries the difference. Scratch model runs with the parameters and decisions of that
-  model_check run.
+  model_check run. The transistor figure is settled: with two more periods of the 0.40 pattern before its
+  windows it moved from +0.0060 % to +0.0055 % at ss_cold (scratch copy of the composed deck).
 
 Simulation time
 ---------------
