@@ -319,6 +319,9 @@ Simulation time
   53e569d: 92,343 accepted and 31,775 rejected points, 565,378 iterations (4.6 a point), 283 s of the 449 s in
   device evaluation. Of the accepted points 57 % fall within 30 ns of a clock edge, where the clock generator,
   the comparator and the switches act, and 23 % in the quiet part of each phase, which the 20 ns step limit sets.
+  The tt whole run of this tree, with klu, one thread and the drawn test pairs, takes 92,815 accepted and 31,600
+  rejected points and 564,650 iterations (4.5 a point), with the same share near the edges (56 % within 30 ns),
+  so the gain is in the time a point costs, not in the points.
 * Each way tried to halve a whole run read comparator inputs the wrong way somewhere, while with the default
   tolerances the largest input read wrong is 3.5 to 6.6 mV (the kickback). Scratch whole runs of the modulator
   deck: reltol = 2e-3 (60,527 accepted points, 347,182 iterations) read +15.4 mV as 0 at tt; reltol = 1.5e-3
