@@ -21,10 +21,10 @@ finite-gain error on the sensor's common plate.
 ## Results
 
 Every figure below comes from the `signoff run signoff/moorc.toml` of the clean-clone `bash .ci/run` of commit
-4c87773 (24.6 minutes on 8 cores), at the four corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The drawn first integrator, its OTA and the
-test pairs are simulated from their extractions, and the bias, comparator and clock generator as schematics with
-estimated wire loads. The worst corner is named. doc/datasheet.md still reads the sign-off of commit 3e980e1.
+3006158 (22.7 minutes and 154.6 core-minutes on 8 cores, against a budget of about 114), at the four corners
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The drawn first
+integrator, its OTA and the test pairs are simulated from their extractions, and the bias, comparator and clock
+generator as schematics with estimated wire loads. The worst corner is named. doc/datasheet.md still reads the sign-off of commit 3e980e1.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
