@@ -138,17 +138,25 @@ def mim_between(text, capacitor, first, second):
     return total
 
 
+def plain_capacitor(line):
+    """The two nets and the value of a plain capacitor line, or None for any other line."""
+    words = line.split()
+    if len(words) < 4 or words[0][0] not in "cC":
+        return None
+    match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3], re.I)
+    if not match:
+        raise ModelError(f"unreadable capacitor '{line.strip()}'")
+    return set(words[1:3]), float(match[1]) * SUFFIX[match[2].lower()]
+
+
 def parasitic(text, net, exclude=()):
     """Sum of the plain capacitors that touch a net of a subcircuit (extracted or estimated wiring), less those
     to the nets excluded."""
     total = 0.0
     for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC" and net in words[1:3] and not set(words[1:3]) & set(exclude):
-            match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3], re.I)
-            if not match:
-                raise ModelError(f"unreadable capacitor '{line.strip()}'")
-            total += float(match[1]) * SUFFIX[match[2].lower()]
+        found = plain_capacitor(line)
+        if found and net in found[0] and not found[0] & set(exclude):
+            total += found[1]
     return total
 
 
@@ -163,15 +171,13 @@ def test_pairs(netlist, capacitor):
     """
     plates = {"t01": [0.0, 0.0], "t02": [0.0, 0.0], "t11": [0.0, 0.0], "t12": [0.0, 0.0]}
     for line in subcircuit(netlist, "testcaps").splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][0] in "cC":
+        wiring = plain_capacitor(line)
+        if wiring:
             for plate, nets in COMMON.items():
-                if plate in words[1:3] and set(words[1:3]) & set(nets):
-                    match = re.fullmatch(rf"({NUMBER})([fpn]?)", words[3], re.I)
-                    if not match:
-                        raise ModelError(f"unreadable capacitor '{line.strip()}'")
-                    plates[plate][0] += float(match[1]) * SUFFIX[match[2].lower()]
+                if plate in wiring[0] and wiring[0] & set(nets):
+                    plates[plate][0] += wiring[1]
             continue
+        words = line.split()
         if len(words) < 4 or not words[3].lower().endswith("cap_mim_m3_1"):
             continue
         size = dict(re.findall(rf"\b([wl])\s*=\s*({NUMBER})", line, re.I))
