@@ -353,7 +353,8 @@ commit 53e569d, whose clean-clone CI took 207 core-minutes and 31.5 minutes on t
 sign-off ran. The column "now" is the wall time of
 each run in the clean-clone ``bash .ci/run`` of commit 4c87773, where eight simulations and, for a time, two more
 shared 8 cores, so it bounds the core time from above. That run took 24.6 minutes. The total is the core time
-that ``.ci/run`` printed for commit 3006158: 154.6 core-minutes in 22.7 minutes. The budget is 55 % of
+that ``.ci/run`` printed for commit 3006158: 154.6 core-minutes in 22.7 minutes (149.9 and 22.5 for commit
+cb44fd6, with the same figures). The budget is 55 % of
 207, about 114 core-minutes, and runtime stays on signoff/pending.
 
 .. list-table::
@@ -429,4 +430,4 @@ that ``.ci/run`` printed for commit 3006158: 154.6 core-minutes in 22.7 minutes.
      -
      - 207 (clean-clone CI of 53e569d)
      - 130
-     - 154.6 by ``time`` (clean-clone CI of 3006158)
+     - 154.6 by ``time`` (clean-clone CI of 3006158), 149.9 (cb44fd6)
