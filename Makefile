@@ -22,13 +22,14 @@ build/extracted/%.merged.spice: build/layout/%.gds
 	signoff extract signoff/$*.toml $*
 	python3 -m moorc.fingers build/extracted/$*.spice $@
 
-build/layout/ota_ab.gds: layout/ota_ab.py
+build/layout/ota_ab.gds: layout/ota_ab.py layout/draw.py
 	python3 layout/ota_ab.py $@
 
-build/layout/integ1.gds: layout/integ1.py layout/ota_ab.py
+# integ1 draws the ota as its own subcell through ota_ab.build
+build/layout/integ1.gds: layout/integ1.py layout/draw.py layout/ota_ab.py
 	python3 layout/integ1.py $@
 
-build/layout/testcaps.gds: layout/testcaps.py layout/integ1.py layout/ota_ab.py
+build/layout/testcaps.gds: layout/testcaps.py layout/draw.py
 	python3 layout/testcaps.py $@
 
 doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py

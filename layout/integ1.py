@@ -1,208 +1,18 @@
-import pathlib
-import sys
+import ota_ab
+from draw import SD, Canvas, Mos, around, cell_ports, write
 
-import klayout.db as db
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import ota_ab  # noqa: E402
-from ota_ab import CUTS as CUT, GRID, LAYERS, SD  # noqa: E402
-
-METALS = ["met1", "met2", "met3", "met4"]
-VIAS = ["via", "via2", "via3"]
-ENCLOSE = {"via": 0.085, "via2": 0.085, "via3": 0.09}
 UNIT = 31.46
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-class Canvas:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.outline = (0, 0, 1e6, 1e6)
-
-    def box(self, layer, x0, y0, x1, y1):
-        # wires that run out to a port stop at the outline
-        x0, x1 = sorted((snap(max(x0, self.outline[0])), snap(min(x1, self.outline[2]))))
-        y0, y1 = sorted((snap(max(y0, self.outline[1])), snap(min(y1, self.outline[3]))))
-        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
-        return (x0, y0, x1, y1)
-
-    def cuts(self, layer, x0, y0, x1, y1, margin=0.0):
-        # as many cuts as fit inside the margin, centred
-        size, space = CUT[layer]
-        pitch = size + space
-        x0, y0, x1, y1 = x0 + margin, y0 + margin, x1 - margin, y1 - margin
-        columns = max(1, int((x1 - x0 + space) / pitch + 1e-6))
-        rows = max(1, int((y1 - y0 + space) / pitch + 1e-6))
-        left = snap((x0 + x1 - columns * pitch + space) / 2)
-        bottom = snap((y0 + y1 - rows * pitch + space) / 2)
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * pitch, bottom + j * pitch
-                self.box(layer, x, y, x + size, y + size)
-
-    def line(self, layer, points, width):
-        half = width / 2
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-    def place(self, child, x, y, mirror=False):
-        transform = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(1, 0, False, x, y)
-        self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
-
-    def pin(self, metal, name, x0, y0, x1, y1):
-        number = LAYERS[metal][0]
-        self.box(metal, x0, y0, x1, y1)
-        self.cell.shapes(self.layout.layer(number, 16)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
-        text = db.DText(name, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
-        self.cell.shapes(self.layout.layer(number, 5)).insert(text)
-
-
-def via(canvas, low, high, x, y):
-    # one cut a level from metal low up to metal high, every metal grown to enclose it
-    for kind in VIAS[METALS.index(low):METALS.index(high)]:
-        half = CUT[kind][0] / 2 + ENCLOSE[kind]
-        margin = ENCLOSE[kind]
-        box = (x - half, y - half, x + half, y + half)
-        canvas.box(METALS[VIAS.index(kind)], *box)
-        canvas.box(METALS[VIAS.index(kind) + 1], *box)
-        canvas.cuts(kind, *box, margin)
-
-
-# transistors
-# fingers over one diffusion strip, gates joined by a poly strap above or below it. columns count from
-# the left, even ones are sources and odd ones drains.
-class Mos:
-    def __init__(self, canvas, x, y, width, length, fingers, channel="n", lvt=False, strap="below", reach=(0.6, 0.6)):
-        self.canvas, self.y, self.fingers = canvas, y, fingers
-        pitch = SD + length
-        self.right = x + fingers * pitch + SD
-        self.top = y + width
-        self.columns = [x + i * pitch for i in range(fingers + 1)]
-
-        canvas.box("diff", x, y, self.right, self.top)
-        canvas.box("nsdm" if channel == "n" else "psdm", x - 0.125, y - 0.125, self.right + 0.125, self.top + 0.125)
-        if lvt:
-            canvas.box("lvtn", x - 0.18, y - 0.9, self.right + 0.18, self.top + 0.9)
-
-        # source and drain columns
-        self.metal = []
-        for left in self.columns:
-            canvas.box("li", left + 0.06, y - 0.04, left + 0.23, self.top + 0.04)
-            canvas.cuts("licon", left + 0.06, y + 0.06, left + 0.23, self.top - 0.06)
-            canvas.cuts("mcon", left + 0.06, y + 0.06, left + 0.23, self.top - 0.06)
-            self.metal.append(canvas.box("met1", left + 0.015, y - 0.02, left + 0.275, self.top + 0.02))
-
-        # gates and their strap
-        below = strap == "below"
-        for left in self.columns[:-1]:
-            gate = left + SD
-            if below:
-                canvas.box("poly", gate, y - 0.25, gate + length, self.top + 0.13)
-            else:
-                canvas.box("poly", gate, y - 0.13, gate + length, self.top + 0.25)
-        self.start, self.end = x - reach[0], self.right + reach[1]
-        edge = y - 0.25 if below else self.top + 0.25
-        sign = -1 if below else 1
-        canvas.box("poly", self.start, edge, self.end, edge + sign * 0.38)
-        self.middle = edge + sign * 0.19
-        canvas.box("npc", self.start - 0.05, self.middle - 0.185, self.end + 0.05, self.middle + 0.185)
-        canvas.box("li", self.start + 0.05, self.middle - 0.085, self.end - 0.05, self.middle + 0.085)
-        canvas.cuts("licon", self.start + 0.13, self.middle - 0.085, self.end - 0.13, self.middle + 0.085)
-        self.bottom = min(y - 0.13, edge + sign * 0.38) if below else y - 0.13
-        self.ceiling = self.top + 0.13 if below else edge + 0.38
-
-    def gate(self, side="left", metal="met1"):
-        x = self.start + 0.25 if side == "left" else self.end - 0.25
-        self.canvas.cuts("mcon", x - 0.085, self.middle - 0.085, x + 0.085, self.middle + 0.085)
-        self.canvas.box("met1", x - 0.2, self.middle - 0.2, x + 0.2, self.middle + 0.2)
-        if metal != "met1":
-            via(self.canvas, "met1", metal, x, self.middle)
-        return x, self.middle
-
-    def bus(self, columns, y0, y1):
-        boxes = [self.metal[i] for i in columns]
-        for box in boxes:
-            self.canvas.cuts("via", box[0], y0, box[2], y1, 0.055)
-        return self.canvas.box("met2", min(box[0] for box in boxes), y0 - 0.03, max(box[2] for box in boxes), y1 + 0.03)
-
-    def centre(self, column):
-        return self.columns[column] + SD / 2
-
-    def tie(self, column, high, y):
-        via(self.canvas, "met1", high, self.centre(column), y)
-
-    def sources(self):
-        return list(range(0, self.fingers + 1, 2))
-
-    def drains(self):
-        return list(range(1, self.fingers + 1, 2))
-
-
-# taps and rings
-def tap(canvas, x0, y0, x1, y1, kind="p", metal=True, cut=None):
-    canvas.box("tap", x0, y0, x1, y1)
-    canvas.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    canvas.box("li", x0, y0, x1, y1)
-    x0, y0, x1, y1 = cut or (x0, y0, x1, y1)
-    canvas.cuts("licon", x0, y0, x1, y1, 0.06)
-    if metal:
-        canvas.box("met1", x0, y0, x1, y1)
-        canvas.cuts("mcon", x0, y0, x1, y1, 0.06)
-
-
-def ring(canvas, x0, y0, x1, y1, kind="p", width=0.41, sides="tb"):
-    # met1 only on the named sides, so that lines can cross the others on met1
-    inner = (y0 + width + 0.11, y1 - width - 0.11)
-    tap(canvas, x0, y0, x1, y0 + width, kind, "b" in sides)
-    tap(canvas, x0, y1 - width, x1, y1, kind, "t" in sides)
-    tap(canvas, x0, y0, x0 + width, y1, kind, "l" in sides, (x0, inner[0], x0 + width, inner[1]))
-    tap(canvas, x1 - width, y0, x1, y1, kind, "r" in sides, (x1 - width, inner[0], x1, inner[1]))
-    margin = width + 0.125
-    canvas.box("nsdm" if kind == "p" else "psdm", x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-    if kind == "n":
-        canvas.box("nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    return (x0, y0, x1, y1)
-
-
-# mim capacitors
-def mim_array(canvas, x, y, columns, rows, offset, gap=1.2, size=UNIT):
-    # one met4 strip across each row of units. magic counts met4 over a capm as wiring capacitance between
-    # the plates, on top of the device itself, so a full sheet of met4 would add about 4 % to every capacitor.
-    pitch = size + gap
-    width, height = columns * pitch - gap, rows * pitch - gap
-    plate = canvas.box("met3", x - 0.14, y - 0.14, x + width + 0.14, y + height + 0.14)
-    strips = []
-    for row in range(rows):
-        low = y + row * pitch + offset
-        for column in range(columns):
-            left = x + column * pitch
-            canvas.box("capm", left, y + row * pitch, left + size, y + row * pitch + size)
-            canvas.cuts("via3", left + 0.3, low + 0.1, left + size - 0.3, low + 0.5)
-        strips.append(canvas.box("met4", x + 0.2, low, x + width - 0.2, low + 0.6))
-    return plate, strips
-
-
 def turn(canvas, line, y, target, high="met2", width=0.3):
-    via(canvas, "met1", high, line, y)
+    canvas.via("met1", high, line, y)
     canvas.line("met1", [(line, y), (target, y)], width)
 
 
-def around(devices, margin=0.5, width=0.41):
-    left = min(device.start for device in devices) - margin - width
-    right = max(device.end for device in devices) + margin + width
-    bottom = min(device.bottom for device in devices) - margin - width
-    top = max(device.ceiling for device in devices) + margin + width
-    return left, bottom, right, top
-
-
-def draw(layout):
+def build(layout):
     c = Canvas(layout, "integ1")
-    ota = ota_ab.draw(layout)
-    ports = {name: box.to_dtype(layout.dbu) for name, box in ota_ab.ports(ota).items()}
+    ota = ota_ab.build(layout)
+    ports = cell_ports(ota)
     pins = {}
 
     # floorplan: channel along the bottom, ota, a switches, hold capacitors and sc switches above it, cf1 on top
@@ -232,7 +42,7 @@ def draw(layout):
         x0, y0, x1, y1 = ports[port]
         y = (y0 + y1) / 2
         c.line("met2", [(x0 + 0.2, y), (corridor[net], y)], 0.3)
-        via(c, "met2", "met3", corridor[net], y)
+        c.via("met2", "met3", corridor[net], y)
         c.line("met3", [(corridor[net], y), (corridor[net], 0)], 0.4)
 
     # ota output over the ota and down the corridor
@@ -240,31 +50,31 @@ def draw(layout):
     out_y = ota_top + 0.85
     c.box("met2", x0, y0, x1, out_y + 0.25)
     c.line("met2", [((x0 + x1) / 2, out_y), (corridor["out"], out_y)], 0.5)
-    via(c, "met2", "met3", corridor["out"], out_y)
+    c.via("met2", "met3", corridor["out"], out_y)
     c.line("met3", [(corridor["out"], out_y), (corridor["out"], 0)], 0.4)
 
     # ota supplies
     x0, y0, x1, y1 = ports["vss"]
     for x in (x0 + 3, (x0 + x1) / 2, x1 - 3):
-        via(c, "met1", "met2", x, (y0 + y1) / 2)
+        c.via("met1", "met2", x, (y0 + y1) / 2)
         c.line("met2", [(x, (y0 + y1) / 2), (x, vss_y)], 0.5)
-        via(c, "met1", "met2", x, vss_y)
+        c.via("met1", "met2", x, vss_y)
     x0, y0, x1, y1 = ports["vdd"]
     y = (y0 + y1) / 2
     c.line("met1", [(0.5, y), (x0 + 0.5, y)], 0.5)
-    via(c, "met1", "met2", 0.5, y)
+    c.via("met1", "met2", 0.5, y)
     c.line("met2", [(0.5, y), (0.5, vdd_y)], 0.5)
-    via(c, "met1", "met2", 0.5, vdd_y)
+    c.via("met1", "met2", 0.5, vdd_y)
 
     # hold capacitors, ch1 above the axis and ch2 below it, top plates taken out along the axis
-    ch1_plate, (ch1_strip,) = mim_array(c, hold_left, axis + 1.5, 2, 1, 0.3)
-    _, (ch2_strip,) = mim_array(c, hold_left, axis - 1.5 - UNIT, 2, 1, UNIT - 0.9)
+    ch1_plate, (ch1_strip,) = c.mim_array(hold_left, axis + 1.5, 2, 1, UNIT, 0.3)
+    _, (ch2_strip,) = c.mim_array(hold_left, axis - 1.5 - UNIT, 2, 1, UNIT, UNIT - 0.9)
     # other met3 keeps 1.2 um from a bottom plate and 1.34 um from a capm
     landing = ch1_plate[0] - 1.65
     k1a_y, k2a_y = (ch1_strip[1] + ch1_strip[3]) / 2, (ch2_strip[1] + ch2_strip[3]) / 2
     for strip, y in ((ch1_strip, k1a_y), (ch2_strip, k2a_y)):
         c.box("met4", landing - 0.3, strip[1], strip[0] + 1, strip[3])
-        via(c, "met3", "met4", landing, y)
+        c.via("met3", "met4", landing, y)
 
     # a switches, a on the left column and gates contacted on the right
     x = corridor["a"] - SD / 2
@@ -273,17 +83,17 @@ def draw(layout):
     dummy = Mos(c, x, axis + 9.9, 1, 0.15, 1, strap="above", reach=(0.3, 0.6))
     h2a = Mos(c, x, axis - 5.0, 4, 0.15, 1, strap="below", reach=(0.3, 0.6))
     unity = Mos(c, x, axis - 8.5, 2, 0.15, 1, strap="below", reach=(0.3, 0.6))
-    a_ring = ring(c, *around([h1a, fa, dummy, h2a, unity]))
+    a_ring = c.ring(*around([h1a, fa, dummy, h2a, unity]))
     c.box("met1", x + 0.015, unity.y - 0.02, x + 0.275, dummy.top + 0.02)
     c.box("met1", x + 0.015, dummy.y + 0.2, x + 0.715, dummy.top - 0.2)
 
     # a down the corridor between vss guards
-    via(c, "met1", "met3", corridor["a"], unity.y + 0.5)
+    c.via("met1", "met3", corridor["a"], unity.y + 0.5)
     c.line("met3", [(corridor["a"], unity.y + 0.5), (corridor["a"], 0)], 0.4)
     for name in ("shield", "guard"):
         c.line("met3", [(corridor[name], a_ring[1] + 0.2), (corridor[name], vss_y)], 0.4)
-        via(c, "met1", "met3", corridor[name], a_ring[1] + 0.2)
-        via(c, "met1", "met3", corridor[name], vss_y)
+        c.via("met1", "met3", corridor[name], a_ring[1] + 0.2)
+        c.via("met1", "met3", corridor[name], vss_y)
     c.box("met1", corridor["shield"] - 0.2, a_ring[1], a_ring[2], a_ring[1] + 0.41)
     for net in ("vcmi", "ib1", "out", "inn", "a"):
         pins[net] = ("met3", corridor[net] - 0.2, 0, corridor[net] + 0.2, 1.2)
@@ -296,7 +106,7 @@ def draw(layout):
     left_a = landing - 0.8
     fa.tie(1, "met3", fa.y + 1.0)
     c.line("met3", [(right, fa.y + 1.0), (left_a, fa.y + 1.0)], 0.4)
-    via(c, "met3", "met4", left_a, fa.y + 1.0)
+    c.via("met3", "met4", left_a, fa.y + 1.0)
 
     # phase lines beside the a switches, turned in on met1, which the rings leave free at their sides
     for device, net in ((h1a, "h1"), (fa, "p1e"), (dummy, "p1eb"), (h2a, "h2"), (unity, "rs")):
@@ -310,7 +120,7 @@ def draw(layout):
     band = gap_a["p1eb"] + 0.6
     balance_a = Mos(c, band + 1.21, axis - 5.3, 10.6, 0.15, 1, "p", strap="below", reach=(0.3, 0.3))
     balance_k = Mos(c, band + 3.21, axis - 2.8, 5.6, 0.15, 1, "p", strap="below", reach=(0.3, 0.3))
-    balance_ring = ring(c, *around([balance_a, balance_k]), kind="n")
+    balance_ring = c.ring(*around([balance_a, balance_k]), kind="n")
     c.line("met1", [(corridor["a"], axis), (balance_a.metal[1][2], axis)], 0.3)
     balance_k.tie(0, "met3", k2a_y)
     balance_k.tie(1, "met3", k1a_y)
@@ -318,29 +128,29 @@ def draw(layout):
         x_pad, y_pad = device.gate("left")
         c.line("met1", [(x_pad, y_pad), (x_pad, balance_ring[1] + 0.2)], 0.3)
     x = band + 0.5
-    via(c, "met1", "met3", x, vdd_y)
+    c.via("met1", "met3", x, vdd_y)
     c.line("met3", [(x, vdd_y), (x, balance_ring[1] + 0.2)], 0.4)
-    via(c, "met1", "met3", x, balance_ring[1] + 0.2)
+    c.via("met1", "met3", x, balance_ring[1] + 0.2)
 
     # o1, rs and rsb over the a switches to the series gate
     over = {"o1": a_ring[3] + 0.8, "rs": a_ring[3] + 1.5, "rsb": a_ring[3] + 2.2}
     tg_line = {"rsb": ota_right - 2.0, "rs": ota_right - 1.3}
     c.line("met2", [(gap_a["o1"], unity.y + 1.5), (gap_a["o1"], over["o1"]), (corridor["o1"], over["o1"])], 0.3)
-    via(c, "met2", "met3", corridor["o1"], over["o1"])
+    c.via("met2", "met3", corridor["o1"], over["o1"])
     for net in ("rs", "rsb"):
         c.line("met2", [(gap_a[net], 0), (gap_a[net], over[net]), (tg_line[net], over[net])], 0.3)
-        via(c, "met2", "met3", tg_line[net], over[net])
+        c.via("met2", "met3", tg_line[net], over[net])
         pins[net] = ("met2", gap_a[net] - 0.2, 0, gap_a[net] + 0.2, 1.2)
 
     # series gate and reset switches: pmos row above the ota's vdd rail, nmos row above that
     row_p = ota_top + 3.5
     outp = Mos(c, ota_right - 14.8, row_p, 5, 0.35, 16, "p", lvt=True, strap="below")
     centrep = Mos(c, ota_right - 17.3, row_p + 1.0, 4, 0.35, 1, "p", lvt=True, strap="above")
-    p_ring = ring(c, *around([outp, centrep]), kind="n")
+    p_ring = c.ring(*around([outp, centrep]), kind="n")
     row_n = p_ring[3] + 3.35
     outn = Mos(c, ota_right - 8.0, row_n, 5, 0.15, 8, "n", lvt=True, strap="below")
     centre = Mos(c, ota_right - 10.5, row_n + 3.0, 2, 0.15, 1, "n", lvt=True, strap="above")
-    n_ring = ring(c, *around([outn, centre]))
+    n_ring = c.ring(*around([outn, centre]))
     for x in (p_ring[0] + 2, p_ring[2] - 2):
         c.line("met1", [(x, p_ring[1] + 0.2), (x, ota_top - 0.5)], 0.5)
     guard = corridor["guard"] + 0.3
@@ -359,7 +169,7 @@ def draw(layout):
     right_n = outn.bus(outn.drains(), row_n + 3.9, row_n + 4.6)
     for bus in (o1_p, o1_n):
         c.box("met2", bus[0], bus[1], corridor["o1"] + 0.2, bus[3])
-        via(c, "met2", "met3", corridor["o1"], (bus[1] + bus[3]) / 2)
+        c.via("met2", "met3", corridor["o1"], (bus[1] + bus[3]) / 2)
     c.line("met3", [(corridor["o1"], (o1_n[1] + o1_n[3]) / 2), (corridor["o1"], 0)], 0.4)
     pins["o1"] = ("met3", corridor["o1"] - 0.2, 0, corridor["o1"] + 0.2, 1.2)
     for device, bus in ((centrep, right_p), (centre, right_n)):
@@ -379,8 +189,8 @@ def draw(layout):
     y = base - 1.3
     invn = Mos(c, hold_left - 2.7, y, 0.5, 0.15, 1, strap="above", reach=(0.6, 0.3))
     invp = Mos(c, hold_left + 1.5, y, 1, 0.15, 1, "p", strap="above", reach=(0.6, 0.3))
-    inv_n_ring = ring(c, *around([invn]))
-    inv_p_ring = ring(c, *around([invp]), kind="n")
+    inv_n_ring = c.ring(*around([invn]))
+    inv_p_ring = c.ring(*around([invp]), kind="n")
     gate_n, gate_p = invn.gate("left", "met2"), invp.gate("left", "met2")
     c.line("met2", [gate_n, (gate_p[0], gate_n[1]), gate_p], 0.3)
     turn(c, gap_a["p1e"], gate_n[1], gate_n[0])
@@ -390,9 +200,9 @@ def draw(layout):
     c.line("met2", [(gap_a["p1eb"], y + 0.25), (invp.centre(0), y + 0.25)], 0.3)
     c.line("met1", [(inv_p_ring[0] + 1, inv_p_ring[1] + 0.2), (inv_p_ring[0] + 1, vdd_bus[1] - 0.2)], 0.5)
     x = inv_n_ring[0] + 1.2
-    via(c, "met1", "met2", x, inv_n_ring[1] + 0.2)
+    c.via("met1", "met2", x, inv_n_ring[1] + 0.2)
     c.line("met2", [(x, inv_n_ring[1] + 0.2), (x, vss_y)], 0.4)
-    via(c, "met1", "met2", x, vss_y)
+    c.via("met1", "met2", x, vss_y)
 
     # sc switches, the mirror image of the a switches
     names = ("p1e", "h2", "h1", "p2e")
@@ -402,7 +212,7 @@ def draw(layout):
     fg = Mos(c, x, axis + 6.5, 5, 0.15, 2, strap="above", reach=(0.6, 0.3))
     h2g = Mos(c, x, axis - 5.0, 4, 0.15, 1, strap="below", reach=(0.6, 0.3))
     hold = Mos(c, x, axis - 11.5, 5, 0.15, 2, strap="below", reach=(0.6, 0.3))
-    g_ring = ring(c, *around([h1g, fg, h2g, hold]))
+    g_ring = c.ring(*around([h1g, fg, h2g, hold]))
     for device, net in ((h1g, "h1"), (fg, "p2e"), (h2g, "h2"), (hold, "p1e")):
         x_pad, y_pad = device.gate("left")
         turn(c, gap_g[net], y_pad, x_pad)
@@ -417,7 +227,7 @@ def draw(layout):
     left_g = plate_edge + 1.6
     fg.tie(1, "met3", fg.y + 1.5)
     c.line("met3", [(left_g, fg.y + 1.5), (fg.centre(1), fg.y + 1.5)], 0.4)
-    via(c, "met3", "met4", left_g, fg.y + 1.5)
+    c.via("met3", "met4", left_g, fg.y + 1.5)
 
     # sc up the right side of the ring and out to the edge, past the leakage balance
     sc_x = g_ring[2] + 0.6
@@ -438,20 +248,20 @@ def draw(layout):
         box = hold.metal[column]
         c.box("met1", box[0], low - 0.15, box[2], box[1])
     c.line("met1", [(hold.centre(0), low), (hold.centre(2), low)], 0.3)
-    via(c, "met1", "met2", hold.centre(2), low)
+    c.via("met1", "met2", hold.centre(2), low)
     c.line("met2", [(hold.centre(2), low), (edge, low)], 0.3)
     pins["vcmg"] = ("met2", edge - 1.2, low - 0.3, edge, low + 0.3)
     x = g_ring[2] - 1.0
-    via(c, "met1", "met3", x, g_ring[1] + 0.2)
+    c.via("met1", "met3", x, g_ring[1] + 0.2)
     c.line("met3", [(x, g_ring[1] + 0.2), (x, vss_y)], 0.4)
-    via(c, "met1", "met3", x, vss_y)
+    c.via("met1", "met3", x, vss_y)
 
     # leakage balance on the bottom plates and sc, right of the sc line, gates and well on vdd
     band = sc_x + 0.6
     balance_g = Mos(c, band + 1.21, axis - 2.8, 5.6, 0.15, 1, "p", strap="above", reach=(0.3, 0.3))
     balance_sc = [Mos(c, band + 1.21 + 2.37 * i, axis - 12.7, 7.5, 0.15, 2, "p", strap="below", reach=(0.3, 0.3))
                   for i in range(2)]
-    balance_ring = ring(c, *around([balance_g, *balance_sc]), kind="n")
+    balance_ring = c.ring(*around([balance_g, *balance_sc]), kind="n")
     for device, column, y in ((h2g, 0, axis - 1.86), (h1g, 1, axis + 1.86)):
         c.box("met3", device.centre(0), y - 0.5, balance_g.centre(column) + 0.2, y + 0.5)
         balance_g.tie(column, "met3", y)
@@ -459,25 +269,25 @@ def draw(layout):
     c.line("met2", [(sc_x, y), (balance_sc[-1].centre(2), y)], 0.3)
     for device in balance_sc:
         for column in (0, 2):
-            via(c, "met1", "met2", device.centre(column), y)
-        via(c, "met1", "met2", device.centre(1), low)
+            c.via("met1", "met2", device.centre(column), y)
+        c.via("met1", "met2", device.centre(1), low)
         x_pad, y_pad = device.gate("left")
         c.line("met1", [(x_pad, y_pad), (x_pad, balance_ring[1] + 0.2)], 0.3)
     x_pad, y_pad = balance_g.gate("left")
     c.line("met1", [(x_pad, y_pad), (x_pad, balance_ring[3] - 0.2)], 0.3)
     x = band + 0.5
-    via(c, "met1", "met3", x, vdd_y)
+    c.via("met1", "met3", x, vdd_y)
     c.line("met3", [(x, vdd_y), (x, balance_ring[1] + 0.2)], 0.4)
-    via(c, "met1", "met3", x, balance_ring[1] + 0.2)
+    c.via("met1", "met3", x, balance_ring[1] + 0.2)
 
     # channel, p1e between the hold enables
     for i, (net, y) in enumerate(rows.items()):
         c.line("met1", [(gap_a[net], y), (gap_g[net], y)], 0.3)
         for x in (gap_a[net], gap_g[net]):
-            via(c, "met1", "met2", x, y)
+            c.via("met1", "met2", x, y)
         x = hold_left + 16.5 + i
         c.line("met2", [(x, 0), (x, y)], 0.3)
-        via(c, "met1", "met2", x, y)
+        c.via("met1", "met2", x, y)
         pins[net] = ("met2", x - 0.2, 0, x + 0.2, 1.2)
     c.box("met1", 0, vss_bus[0], edge, vss_bus[1])
     c.box("met1", 0, vdd_bus[0], edge, vdd_bus[1])
@@ -490,14 +300,14 @@ def draw(layout):
     bottom = g_ring[3] + 0.6
     up1p = Mos(c, x, bottom + 1.54, 2.5, 0.35, 8, "p", lvt=True, strap="below", reach=(0.3, 0.6))
     up2p = Mos(c, x, bottom + 4.54, 2.5, 0.35, 8, "p", lvt=True, strap="above", reach=(0.3, 0.6))
-    drive_p = ring(c, *around([up1p, up2p]), kind="n")
+    drive_p = c.ring(*around([up1p, up2p]), kind="n")
     row = drive_p[3] + 2.14
     down1 = Mos(c, x, row, 2.5, 0.15, 4, strap="above", reach=(0.3, 0.6))
     down2 = Mos(c, x + 3.07, row, 2.5, 0.15, 4, strap="below", reach=(0.3, 0.6))
     # 4.05 um between the rows keeps the lvtn of the pull-ups clear of the regular pull-downs
     up1n = Mos(c, x, row + 4.05, 2.5, 0.15, 4, lvt=True, strap="below", reach=(0.3, 0.6))
     up2n = Mos(c, x + 3.07, row + 4.05, 2.5, 0.15, 4, lvt=True, strap="above", reach=(0.3, 0.6))
-    drive_n = ring(c, *around([down1, down2, up1n, up2n]))
+    drive_n = c.ring(*around([down1, down2, up1n, up2n]))
     for device, net in ((up1p, "u1b"), (up2p, "u2b"), (down1, "l1"), (down2, "l2"), (up1n, "u1"), (up2n, "u2")):
         x_pad, y_pad = device.gate("right")
         c.line("met1", [(x_pad, y_pad), (edge, y_pad)], 0.3)
@@ -522,24 +332,24 @@ def draw(layout):
     for net, found in buses.items():
         middles = [(box[1] + box[3]) / 2 for box in found]
         for y in middles:
-            via(c, "met2", "met3", spine[net], y)
+            c.via("met2", "met3", spine[net], y)
         c.line("met3", [(spine[net], min(middles)), (spine[net], max(middles))], 0.4)
-        via(c, "met3", "met4", spine[net], exits[net])
+        c.via("met3", "met4", spine[net], exits[net])
         c.line("met4", [(spine[net], exits[net]), (edge, exits[net])], 0.6)
         pins[net] = ("met4", edge - 1.2, exits[net] - 0.3, edge, exits[net] + 0.3)
 
     # drive supplies: the pull-ups' well from the vref spine, vss from the sc ring
     c.line("met3", [(spine["vref"], drive_p[1] + 0.2), (spine["vref"], exits["vref"])], 0.4)
-    via(c, "met1", "met3", spine["vref"], drive_p[1] + 0.2)
+    c.via("met1", "met3", spine["vref"], drive_p[1] + 0.2)
     x = left + 0.5
     c.line("met1", [(x, g_ring[3] - 0.2), (g_ring[0] + 0.6, g_ring[3] - 0.2)], 0.4)
-    via(c, "met1", "met3", x, g_ring[3] - 0.2)
+    c.via("met1", "met3", x, g_ring[3] - 0.2)
     c.line("met3", [(x, g_ring[3] - 0.2), (x, drive_n[1] + 0.2)], 0.4)
-    via(c, "met1", "met3", x, drive_n[1] + 0.2)
+    c.via("met1", "met3", x, drive_n[1] + 0.2)
 
     # cf1: the bottom plate sees the larger parasitic, so it is on right, which the ota drives through the
     # series gate, and the top plate is on left, which switches between a and sc
-    cf1_plate, strips = mim_array(c, 1.0, cf1_bottom, 6, 3, 0.3, size=28.69)
+    cf1_plate, strips = c.mim_array(1.0, cf1_bottom, 6, 3, 28.69, 0.3)
     c.box("met3", cf1_plate[0], cf1_bottom - 1.7, cf1_plate[2], cf1_plate[1] + 0.5)
     for k in (1, 3, 5):
         x = 1.0 + k * 29.89 - 0.6
@@ -548,9 +358,9 @@ def draw(layout):
         c.line("met4", [(x, strips[0][1] + 0.3), (x, y)], 0.6)
     for column in (1, 5, 9, 13):
         x = outp.centre(column)
-        via(c, "met2", "met3", x, (right_p[1] + right_p[3]) / 2)
+        c.via("met2", "met3", x, (right_p[1] + right_p[3]) / 2)
         if right_n[0] < x < right_n[2]:
-            via(c, "met2", "met3", x, (right_n[1] + right_n[3]) / 2)
+            c.via("met2", "met3", x, (right_n[1] + right_n[3]) / 2)
         c.line("met3", [(x, (right_p[1] + right_p[3]) / 2), (x, cf1_bottom - 1.0)], 0.4)
 
     # ports and outline
@@ -559,5 +369,6 @@ def draw(layout):
     c.box("boundary", 0, 0, edge, cf1_plate[3])
     return c.cell
 
+
 if __name__ == "__main__":
-    ota_ab.write(draw, "build/layout/integ1.gds")
+    write(build, "integ1")

@@ -1,11 +1,4 @@
-import pathlib
-import sys
-
-import klayout.db as db
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import ota_ab  # noqa: E402
-from integ1 import Canvas, Mos, ring, via  # noqa: E402
+from draw import Canvas, Mos, write
 
 UNIT = 15.66
 GAP = 1.54
@@ -54,7 +47,7 @@ class Side:
         self.c.cuts(layer, x0, y0, x1, y1, margin)
 
     def via(self, low, high, x, d):
-        via(self.c, low, high, x, self.y(d))
+        self.c.via(low, high, x, self.y(d))
 
     def line(self, layer, points, width):
         self.c.line(layer, [(x, self.y(d)) for x, d in points], width)
@@ -71,7 +64,7 @@ class Side:
     def ring(self, x0, d0, x1, d1, kind, metal):
         y0, y1 = sorted((self.y(d0), self.y(d1)))
         sides = {"near": "b", "far": "t"} if self.sign > 0 else {"near": "t", "far": "b"}
-        return ring(self.c, x0, y0, x1, y1, kind, sides="".join(sides[name] for name in metal))
+        return self.c.ring(x0, y0, x1, y1, kind, sides="".join(sides[name] for name in metal))
 
     def pin(self, metal, name, x0, d0, x1, d1):
         y0, y1 = sorted((self.y(d0), self.y(d1)))
@@ -194,12 +187,12 @@ VSS, VREF, PLATE, SENSOR = 13.665, 32.635, 35.4, 34.2
 
 def stub(c, x, y, line):
     c.line("met1", [(x, y), (x, line)], 0.3)
-    via(c, "met1", "met2", x, line)
+    c.via("met1", "met2", x, line)
 
 
 def channel(c, net, x, y):
     c.line("met2", [(CONTROL[net], y), (x, y)], 0.3)
-    via(c, "met2", "met3", CONTROL[net], y)
+    c.via("met2", "met3", CONTROL[net], y)
 
 
 def tgates(side):
@@ -278,7 +271,7 @@ def corridor(c, side, c0_left, c1_drop):
     rest0 = side.mos(LEFT - 12.5, -0.5, 1, 0.15, 1, reach=(0.3, 0.6))
     com0 = side.mos(LEFT - 15.0, -2.5, 5, 0.15, 2)
     plate = side.mos(LEFT - 21.0, -2.5, 5, 0.15, 4)
-    ring(c, LEFT - 22.51, side.y(-3.54), LEFT - 4.76, side.y(4.04), "p", sides="l")
+    c.ring(LEFT - 22.51, side.y(-3.54), LEFT - 4.76, side.y(4.04), "p", sides="l")
     side.box("met1", RAIL["vss"] - 0.3, -0.2, LEFT - 22.3, 0.2)
     side.via("met1", "met3", RAIL["vss"], 0)
 
@@ -366,7 +359,7 @@ def decode(c, side):
     side.pin("met3", "tsel", 6.4, HALF - 1.2, 6.8, HALF)
 
 
-def draw(layout):
+def build(layout):
     c = Canvas(layout, "testcaps")
     upper, lower = Side(c, 1), Side(c, -1)
     sheet_left, sheet_right, c0_left, c1_drop = array(c, (upper, lower))
@@ -388,4 +381,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    ota_ab.write(draw, "build/layout/testcaps.gds")
+    write(build, "testcaps")
