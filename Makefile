@@ -1,5 +1,6 @@
 CONFIG := signoff/moorc.toml
-CONFIGS := signoff/ota_ab.toml signoff/integ1.toml signoff/testcaps.toml $(CONFIG)
+CONFIGS := signoff/ota_ab.toml signoff/integ1.toml signoff/integ2.toml signoff/testcaps.toml signoff/comparator.toml \
+           signoff/clockgen.toml $(CONFIG)
 BLOCK_BENCHES := integ1_step integ1_cds ota1_loop ota2_loop refs_loop bias_startup vref_first clockgen_timing
 WHOLE_BENCHES := modulator testmode testmode_gain
 
@@ -15,7 +16,9 @@ mc: core
 	signoff sim $(CONFIG) integ1_charge
 	signoff sim $(CONFIG) integ1_pattern --corner tt --samples 20
 
-core: build/extracted/integ1.merged.spice build/extracted/ota_ab.merged.spice build/extracted/testcaps.merged.spice
+core: build/extracted/integ1.merged.spice build/extracted/integ2.merged.spice build/extracted/ota_ab.merged.spice \
+      build/extracted/testcaps.merged.spice build/extracted/comparator.merged.spice \
+      build/extracted/clockgen.merged.spice
 
 # Magic's extraction holds every finger as a device of its own; the benches simulate the merged netlists
 build/extracted/%.merged.spice: build/layout/%.gds
@@ -29,13 +32,32 @@ build/layout/ota_ab.gds: layout/ota_ab.py layout/draw.py
 build/layout/integ1.gds: layout/integ1.py layout/draw.py layout/ota_ab.py
 	python3 layout/integ1.py $@
 
+# integ2 draws the ota as its own subcell too
+build/layout/integ2.gds: layout/integ2.py layout/draw.py layout/ota_ab.py
+	python3 layout/integ2.py $@
+
 build/layout/testcaps.gds: layout/testcaps.py layout/draw.py
 	python3 layout/testcaps.py $@
+
+build/layout/comparator.gds: layout/comparator.py layout/draw.py
+	python3 layout/comparator.py $@
+
+build/layout/clockgen.gds: layout/clockgen.py layout/draw.py
+	python3 layout/clockgen.py $@
 
 doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
+doc/integ2_layout.png: build/layout/integ2.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
 doc/testcaps_layout.png: build/layout/testcaps.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
+doc/clockgen_layout.png: build/layout/clockgen.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passive_low ff_hot_passive_high
@@ -48,7 +70,7 @@ crossings: core
 
 # the model at every corner: characterisation, ratio grid through the decimator, check against the transistors
 model: core
-	signoff sim $(CONFIG) model model_check --samples 0
+	signoff sim $(CONFIG) model pattern_tester --samples 0
 
 # the decimator: its bench around the model and reset test, then the stock OpenROAD flow and the timing of the
 # routed block

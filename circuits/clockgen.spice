@@ -11,13 +11,6 @@ XMpa mid a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L={lp} nf=1 ad={0.29*wp} as={0
 XMpb y b mid vdd sky130_fd_pr__pfet_01v8 W={wp} L={lp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
-.subckt clockgen_nand2 a b y vdd vss wn=0.64 wp=1
-XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMna y a mid vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMnb mid b vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends
-
 .subckt clockgen_nand3 a b c y vdd vss
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,12 +61,6 @@ XMskp2 s ck skp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1
 XMskn2 s ckb skn vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMskn1 skn sb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xq s q vdd vss clockgen_inv
-
-* estimated wire loads
-Cwire_m m vss 2f
-Cwire_mb mb vss 2f
-Cwire_s s vss 2f
-Cwire_sb sb vss 2f
 .ends
 
 .subckt clockgen clk rst q p1 p1b p1e p2 p2b p2e st h1 h2 u1 u1b l1 u2 u2b l2 rs rsb y yp vdd vss
@@ -159,70 +146,27 @@ Xh1 h1n h1 vdd vss clockgen_inv wn=0.64 wp=1.5
 Xh2n early1 ypq early2 yq h2n vdd vss clockgen_aoi22
 Xh2 h2n h2 vdd vss clockgen_inv wn=0.64 wp=1.5
 
+* sensor plates
+* While rst is high the pull-ups hold both plates at vref and the pull-downs are off. A supply that rises
+* slowly under a steady vref leaves the pull-up pmos, whose well is on vref, half on until vdd passes about
+* 1.1 V, and a pull-down on at the same time would draw a static current from vref.
+
 * sensor plate 1
-Xu1n late1 y u1n vdd vss clockgen_nand2
+Xu1n late1 y rst u1n vdd vss clockgen_aoi21
 Xu1 u1n u1 vdd vss clockgen_inv wn=1.5 wp=3.5
 Xu1x u1n u1x vdd vss clockgen_inv
 Xu1b u1x u1b vdd vss clockgen_inv wn=1.5 wp=3.5
 Xl1n late1 yq late2 l1n vdd vss clockgen_aoi21
-Xl1 l1n l1 vdd vss clockgen_inv wn=1 wp=2.5
+Xl1 l1n rst l1 vdd vss clockgen_nor2 wn=1 wp=5
 
-* sensor plate 2, held at vss while rs is high
+* sensor plate 2, held at vss while rs is high and rst is low
 Xyr y rs yr vdd vss clockgen_nor2
 Xyrb yr yrb vdd vss clockgen_inv
-Xu2n late2 yr u2n vdd vss clockgen_nand2
+Xu2n late2 yr rst u2n vdd vss clockgen_aoi21
 Xu2 u2n u2 vdd vss clockgen_inv wn=1.5 wp=3.5
 Xu2x u2n u2x vdd vss clockgen_inv
 Xu2b u2x u2b vdd vss clockgen_inv wn=1.5 wp=3.5
 Xl2n late2 yrb late1 l2n vdd vss clockgen_aoi21
-Xl2 l2n l2 vdd vss clockgen_inv wn=1 wp=2.5
-
-* estimated wire loads
-Cwire_clkb clkb vss 5f
-Cwire_clkt clkt vss 3f
-Cwire_phase1 phase1 vss 2f
-Cwire_early1b early1b vss 3f
-Cwire_early1 early1 vss 8f
-Cwire_lag1a lag1a vss 2f
-Cwire_lag1 lag1 vss 2f
-Cwire_late1b late1b vss 3f
-Cwire_late1 late1 vss 10f
-Cwire_phase2 phase2 vss 2f
-Cwire_early2b early2b vss 3f
-Cwire_early2 early2 vss 8f
-Cwire_lag2a lag2a vss 2f
-Cwire_lag2 lag2 vss 2f
-Cwire_late2b late2b vss 3f
-Cwire_late2 late2 vss 10f
-Cwire_strobe strobe vss 2f
-Cwire_strobeb strobeb vss 3f
-Cwire_ydelay1 ydelay1 vss 2f
-Cwire_ydelay2 ydelay2 vss 2f
-Cwire_ydelay3 ydelay3 vss 2f
-Cwire_yclkb yclkb vss 10f
-Cwire_yclk yclk vss 10f
-Cwire_rdelay1 rdelay1 vss 2f
-Cwire_release1 release1 vss 3f
-Cwire_rdelay2 rdelay2 vss 2f
-Cwire_rdelay3 rdelay3 vss 2f
-Cwire_rdelay4 rdelay4 vss 2f
-Cwire_release2 release2 vss 5f
-Cwire_rstb rstb vss 5f
-Cwire_rsq rsq vss 3f
-Cwire_rsqb rsqb vss 2f
-Cwire_yd yd vss 2f
-Cwire_yq yq vss 5f
-Cwire_ypd ypd vss 2f
-Cwire_ypq ypq vss 3f
-Cwire_h1n h1n vss 2f
-Cwire_h2n h2n vss 2f
-Cwire_u1n u1n vss 3f
-Cwire_u1x u1x vss 2f
-Cwire_l1n l1n vss 2f
-Cwire_yr yr vss 3f
-Cwire_yrb yrb vss 3f
-Cwire_u2n u2n vss 3f
-Cwire_u2x u2x vss 2f
-Cwire_l2n l2n vss 2f
+Xl2 l2n rst l2 vdd vss clockgen_nor2 wn=1 wp=5
 
 .ends clockgen

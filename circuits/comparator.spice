@@ -32,15 +32,6 @@ Xbufp reset op vdd vss comparator_inv
 Xq q reset qb vdd vss comparator_nor
 Xqb qb set q vdd vss comparator_nor
 
-* estimated wire loads
-Cwire_tail tail vss 2f
-Cwire_op op vss 3f
-Cwire_on on vss 3f
-Cwire_set set vss 2f
-Cwire_reset reset vss 2f
-Cwire_q q vss 3f
-Cwire_qb qb vss 3f
-
 .ends comparator
 
 .subckt comparator_inv out in vdd vss

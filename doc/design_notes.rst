@@ -64,6 +64,18 @@ Bias and references
   gates carried 3 % of it. With both wells on vref, 6 to 13 nA of leakage is left. The bias and vcmo were right
   after vdd rose in either case. Bench vref_first at tt and ff_hot.
 
+* With vref up and vdd rising slowly from 0 to 1.62 V over 1 ms, the clock stopped and reset high, 102 uA
+  (tt) and 363 uA (ff_hot) flowed from vref near vdd = 0.73 V. With the clock stopped low, phase 2 is on, so both
+  pull-downs conduct, while the pull-up pmos, whose well is on vref, has 0.4 to 0.5 V of gate drive from a gate
+  that cannot rise above vdd. The clock generator now turns the pull-downs off and the pull-ups on while rst is
+  high, so the plates sit at vref in reset: 71 uA at tt and 248 uA at ff_hot remain. Those flow from the driven
+  plates through the test pairs' transmission gates, whose pmos are half on for the same reason, into the park
+  devices that hold the idle test plates at vss. With the park devices also off (scratch copy of the extracted
+  test pairs) 0.15 uA is left at both corners, and with only the pull-downs gated and the pull-ups left as they
+  were it was 28 uA and 126 uA. The park devices are to take rst when the test pairs are redrawn for the top
+  cell's floorplan. Brown-out case of bench vref_first at tt, and scratch copies of its composed deck at tt and
+  ff_hot.
+
 Clock generator
 ---------------
 
@@ -286,6 +298,18 @@ Model
   sensor absent, carries the difference. Scratch model runs with the parameters and decisions of that
   model_check run. The transistor figure is settled: with two more periods of the 0.40 pattern before its
   windows it moved from +0.0060 % to +0.0055 % at ss_cold (scratch copy of the composed deck).
+
+* The ratio error with the tester's trim misses its +-0.02 %FS stretch at ss_cold and ss_hot, where the
+  patterns and the test pair part. Two scratch runs at ss, 1.8 V and 27 C (res and cap high) looked for where.
+  The 5:5 pair as an external sensor, against the same pair in test mode, read -0.0005, +0.0021 and -0.0070 %
+  with 0, 10 and 30 pF of cable on each pin, while the pair in test mode read +0.0014, +0.0017 and +0.0012 % in
+  the same runs (copies of integ1_trim with the cable as a parameter). The sensor path and the specified cable do
+  not part them for alternating decisions, so the first suspect, a common-plate residue that the cable
+  multiplies, is not what carries the difference at 10 pF. The patterns at the same conditions (integ1_pattern)
+  read -0.0040 % at 0.40, -0.0136 % at 0.60 and -0.0115 % at 0.50 against +0.0021 % for the test pair, so the
+  ratio error with a trim read there is +0.006 to +0.016 %FS at 27 C. The difference lies in the patterns'
+  histories of decisions, not in the test path. Which of the terms that depend on the history (the vcmg kick,
+  the settling of repeated steps) carries it was not found in these runs, and model_pattern_040 stays open.
 
 Simulation time
 ---------------

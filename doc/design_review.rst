@@ -269,7 +269,7 @@ after this work.
      - Each pattern's spread of period changes is a row, held at 500 uV, against 10 to 164 uV in normal runs
        and 0.6 mV and 227 mV in two upset runs at ss_cold (the second traced to the flip-flop of the clock
        generator, which now has wire loads).
-     - rows spread_040, spread_060, spread_050 and check_spread_040 to check_spread_050 at every corner
+     - rows spread_040, spread_060 and spread_050 at every corner (one pattern run a corner since RV-19)
    * - RV-15
      - The comparator characterisation read the decision of the next cycle's input, 0.5 mV off.
      - minor
@@ -307,3 +307,74 @@ after this work.
      - misses ratio_error at other ratios
      - The trim will be stored as a share of full scale.
      - model bench at each ratio, with the modes
+
+Review of the leakage balance, the reference buffers and the drawn test pairs
+-----------------------------------------------------------------------------
+
+The landing that balanced the hot leak, buffered vcmo and drew the test pairs was read as netlists, benches and
+layout, with runs that the project does not hold (a clean-clone CI on all cores and on two, a 3-in-7 pattern on a
+4:3 pF sensor at the tester's conditions, whole runs at 0.40 and 0.60, and runs with more cable). The column on
+the right names what covers each finding now, or what is still open on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 40 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RV-17
+     - The leakage balance returns the n+ junction loss of the switches on a and g through p+ sidewall current,
+       and the kit gives every corner the same junction leakage, so no corner shows a skew between the two. Held
+       out, a 2:1 skew of the balance devices' junctions moves the 3-in-7 pattern with the tester's trim from
+       -0.041 to -0.074 %FS at ss_hot and from -0.005 to +0.069 %FS at ff_hot.
+     - margin
+     - The switches on a and g are to sit in isolated p-wells on vcmi and vcmg, so that their n+ junctions see
+       almost no bias and the balance devices go. Not drawn in this landing: the core redraw waits for the
+       other leaves, and the item stays on signoff/pending with the held-out figures as its best.
+     - signoff/pending (leakage_skew); pattern_tester at ss_hot and ff_hot with the junctions scaled, once the
+       core is redrawn
+   * - RV-18
+     - The crossings were not rerun after the vcmo follower, the leakage balance and the vref-side wells.
+     - verification gap
+     - make crossings gains refs_loop and bias_startup, and runs once every leaf is drawn.
+     - make crossings; doc/crossings.rst (signoff/pending: crossings, while the bias is a schematic)
+   * - RV-19
+     - CI took 144.7 core-minutes and, confined to two cores, 71.3 minutes. Drawing the comparator and the clock
+       generator moves every whole, pattern and model run onto their extractions, which no line of the cost table
+       priced, and model_check and pattern_tester each ran integ1_pattern at every corner.
+     - budget
+     - One command bench, pattern_tester, runs the patterns once a corner and prints the tester-trim figures,
+       the spreads and the model's check from that run. A tt whole run with the comparator and the clock
+       generator extracted was timed beside one without, and the cost table carries both.
+     - cost table in doc/design_notes.rst; the time that .ci/run prints
+   * - RV-20
+     - The bias and references draw 62 uA against the plan's 50, and the supply current at ff_hot is 499.4 uA.
+       Drawn wiring adds switching current.
+     - margin
+     - The supply current at every corner is entered in the cost of each drawn cell, before and after its
+       extraction, and in the README beside the tt row.
+     - modulator at every corner; cost table
+   * - RV-21
+     - With vref up and vdd ramping slowly, the drive pull-ups (well on vref) are half on while the pull-downs
+       conduct. Held out, 103 uA at tt and 330 uA at ff_hot flow from vref near vdd = 0.75 V.
+     - minor
+     - The clock generator holds the pull-ups on and the pull-downs off while rst is high (102 to 71 uA at tt,
+       363 to 248 uA at ff_hot). What is left flows through the test pairs' transmission gates, whose pmos are
+       also half on, into their park devices. With the park devices off as well (scratch copy) 0.15 uA is left
+       at both corners, so the park devices are to take rst when the test pairs are redrawn for the floorplan.
+     - vref_first (brown-out case), row vref_first_brownout (1 uA, tt and ff_hot; on signoff/pending)
+   * - RV-22
+     - The test pairs take as much area as the first integrator.
+     - margin
+     - Belongs to the top cell.
+     - the top cell's floorplan
+   * - RV-23
+     - At ss the patterns and the test pair part by about 0.026 %FS already at 27 C, and the model misses it.
+     - margin
+     - Scratch runs at ss, 1.8 V and 27 C are recorded in doc/design_notes.rst (Model). The 5:5 pair as an
+       external sensor reads within 0.002 % of the pair in test mode with no cable and with 10 pF, so the sensor
+       path and the cable do not carry the difference for alternating decisions.
+     - pattern_tester at every corner; signoff/pending (model_pattern_040)

@@ -78,11 +78,12 @@ of the equal pair's ratio from the kit's MIM mismatch, which the trim carries in
 each grid point are written to ``ratio_error.csv`` in the run folder.
 
 Each bench runs its decks one after another, and the injection deck once for each mode that it needs: the
-modulator bench and the grid in sensor mode, the trim in test mode, and model_check in both.
+modulator bench and the grid in sensor mode, the trim in test mode, and pattern_tester in both.
 
-The bench ``model_check`` runs ``tb/integ1_pattern.sp`` on the transistors and the same decisions, sensor values
-and modes through the model, reads both with the deck's own formulas, and prints the differences for the equal
-pair and the three patterns (0.40 on 6:4 pF, 0.60 on 4:6 pF, and 0.50 on 4:4 pF with decisions 1, 0, 0, 1, which
+The bench ``pattern_tester`` runs ``tb/integ1_pattern.sp`` once on the transistors. From that run it prints the
+error of each pattern less the equal pair read at the tester's conditions (``tb/integ1_charge.sp``), and it runs the
+same decisions, sensor values and modes through the model, reads both with the deck's own formulas, and prints the
+differences for the equal pair and the three patterns (0.40 on 6:4 pF, 0.60 on 4:6 pF, and 0.50 on 4:4 pF with decisions 1, 0, 0, 1, which
 kick vcmg). The pattern drifts are a check of the model and none of its inputs. The planted model fault aims at
 the row trim_tester, the model's trim at tt, so its rerun costs one corner.
 

@@ -45,9 +45,9 @@ MODEL_FIGURES = [("ratio_error_raw_pct", "Ratio error before trim, worst over 0.
                  ("ratio_error_trim_pct", "Ratio error after trim, worst over 0.4 to 0.6", "%FS"),
                  ("trim_pct", "Offset trim read in test mode", "%FS"),
                  ("test_pair_3sigma_pct", "Ratio of the equal test pair, 3 sigma", "%FS"),
-                 ("pattern_040_diff_pct", "Model less transistors, pattern at ratio 0.40 (model_check)", "%FS"),
-                 ("pattern_060_diff_pct", "Model less transistors, pattern at ratio 0.60 (model_check)", "%FS"),
-                 ("test_pair_diff_pct", "Model less transistors, equal test pair (model_check)", "%FS"),
+                 ("pattern_040_diff_pct", "Model less transistors, pattern at ratio 0.40 (pattern_tester)", "%FS"),
+                 ("pattern_060_diff_pct", "Model less transistors, pattern at ratio 0.60 (pattern_tester)", "%FS"),
+                 ("test_pair_diff_pct", "Model less transistors, equal test pair (pattern_tester)", "%FS"),
                  ("vo1_min", "Vo1, lowest over the ratio grid", "V"),
                  ("vo1_max", "Vo1, highest over the ratio grid", "V"),
                  ("vo1_flags", "Cycles with Vo1 beyond the linear range", ""),
@@ -569,7 +569,7 @@ def datasheet(folder, config, doc, command, root="."):
              "with the sinc2 decimator over ratios 0.4 to 0.6. The trim is read from the model's test mode at "
              f"{TESTER_VDD:g} V and {TESTER_TEMP:g} C and applied at the corner's own supply and temperature.", ""]
     text += table(["Figure", "Unit", *corners],
-                  [[label, unit, *[show(run.figure("model_check" if name.endswith("_diff_pct") else "model",
+                  [[label, unit, *[show(run.figure("pattern_tester" if name.endswith("_diff_pct") else "model",
                                                    corner, name)) for corner in corners]]
                    for name, label, unit in MODEL_FIGURES])
     text += [""]

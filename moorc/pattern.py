@@ -1,5 +1,5 @@
-"""Periodic decision patterns on the first integrator: the ratio error with the tester's trim (pattern_tester) and
-the model's check against the transistors (model_check)."""
+"""Periodic decision patterns on the first integrator: the ratio error with the tester's trim and the model's check
+against the transistors, from one transistor run of the patterns at the corner."""
 
 import argparse
 import re
@@ -103,14 +103,7 @@ def tester_errors(patterns, test_pair):
     return {name: -(value - test_pair) for name, value in patterns.items()}
 
 
-def tester_main(header, netlist, folder):
-    """The equal test pair at the tester's conditions, then the patterns at the corner."""
-    tester = model.run_deck(TEST_PAIR_DECK, model.tester_header(header, folder / "tester"), netlist,
-                            folder / "tester")
-    test_pair = model.need(tester, ["charge_error_pct"], f"{TEST_PAIR_DECK} at the tester's conditions")[0]
-    found = model.run_deck(DECK, header, netlist, folder / "pattern")
-    measured = dict(zip(FIGURES, model.need(found, FIGURES, DECK)))
-    spreads = model.need(found, SPREADS, DECK)
+def tester_figures(measured, spreads, test_pair):
     errors = tester_errors({name: measured[f"pattern_{name}_pct"] for name in PATTERNS}, test_pair)
     print(f"test_pair_tester_pct = {test_pair:.6g}")
     print(f"test_pair_pct = {measured['test_pair_pct']:.6g}")
@@ -121,11 +114,8 @@ def tester_main(header, netlist, folder):
         print(f"{name} = {value:.6g}")
 
 
-def check_main(header, netlist, folder):
-    """The untrimmed drift of each pattern on the transistors and through the model at the corner."""
-    found = model.run_deck(DECK, header, netlist, folder / "pattern")
-    measured = model.need(found, FIGURES, DECK)
-    spreads = model.need(found, SPREADS, DECK)
+def check_figures(measured, header, netlist, folder):
+    """The untrimmed drift of each pattern through the model at the corner, beside the transistors'."""
     params, _ = model.characterise(header, netlist, folder / "corner")
     params_file = model.write_params(params, folder / "params_corner.txt")
     binary = model.build(folder)
@@ -136,22 +126,30 @@ def check_main(header, netlist, folder):
     model.run_model(binary, params_file, cycles=10 * len(edges), test=1,
                     extra=[f"+script={folder / 'pattern_script.txt'}", f"+trace={trace}"])
     predicted = pattern_figures(read_trace(trace, edges))
-    for name, value in zip(SPREADS, spreads):
-        print(f"{name} = {value:.6g}")
-    for name, value in zip(FIGURES, measured):
+    for name in FIGURES:
         stem = name.removesuffix("_pct")
         print(f"{stem}_model_pct = {predicted[name]:.6g}")
-        print(f"{stem}_transistors_pct = {value:.6g}")
-        print(f"{stem}_diff_pct = {predicted[name] - value:.6g}")
+        print(f"{stem}_transistors_pct = {measured[name]:.6g}")
+        print(f"{stem}_diff_pct = {predicted[name] - measured[name]:.6g}")
+
+
+def run(header, netlist, folder):
+    """The equal test pair at the tester's conditions, the patterns at the corner, then the model's check."""
+    tester = model.run_deck(TEST_PAIR_DECK, model.tester_header(header, folder / "tester"), netlist,
+                            folder / "tester")
+    test_pair = model.need(tester, ["charge_error_pct"], f"{TEST_PAIR_DECK} at the tester's conditions")[0]
+    found = model.run_deck(DECK, header, netlist, folder / "pattern")
+    measured = dict(zip(FIGURES, model.need(found, FIGURES, DECK)))
+    spreads = model.need(found, SPREADS, DECK)
+    tester_figures(measured, spreads, test_pair)
+    check_figures(measured, header, netlist, folder)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m moorc.pattern", description=__doc__)
-    parser.add_argument("task", choices=["tester", "check"])
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(prog="python3 -m moorc.pattern", description=__doc__).parse_args(argv)
     header, netlist, folder = model.environment()
     try:
-        (tester_main if args.task == "tester" else check_main)(header, netlist, folder)
+        run(header, netlist, folder)
     except (ModelError, MeasureError) as error:
         sys.exit(f"pattern: {error}")
 

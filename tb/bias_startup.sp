@@ -29,8 +29,7 @@ Brsb rsb 0 V = v(vdd) * (1 - v(kr))
 * until reset ends, so vcmo carries a mean load of about 0.25 uA. Afterwards o1 swings about vcmo and that
 * load averages out, which o1 held at vcmo stands for.
 Bo1 o1 0 V = v(kr) * v(out1) + (1 - v(kr)) * v(vcmo)
-Xsecond o1 a2 o2 vcmi vcmo p1 p1b p2 p2b p1 p2 rs rsb vdd 0 integ2_network
-Xota2 vcmi a2 o2 bias2 vdd 0 ota_ab
+Xsecond o1 a2 o2 a2 o2 vcmi vcmo p1 p1b p2 p2b p1 p2 rs rsb bias2 vdd 0 integ2
 
 * plates of the first integrator in reset
 * Reset ties node a to the ota output, so the plates that face a sit on out1. cf1 hangs on vcmo until reset

@@ -17,17 +17,16 @@ vrs rs 0 0
 vrsb rsb 0 {vdd}
 vlow low 0 0
 
-* o1 is the closed-loop output of the first ota, an ac ground here, so it is tied to vcmo
+* o1 is the closed-loop output of the first ota, an ac ground here, so it is tied to vcmo. The loop is broken at
+* the integrator's ports, between the ota output and o2, and a2 is joined to the ota's inverting input.
 xbias1 vdd low ib1v ib2v vcmiv vcmiv vcmgv vcmgv vcmov vcmov bias
-xnetwork1 vcmov av o2v vcmiv vcmov p1 p1b p2 p2b p1e p2e rs rsb vdd low integ2_network
-xota1 vcmiv av outv ib2v vdd low ota_ab
+xsecond1 vcmov av o2v av outv vcmiv vcmov p1 p1b p2 p2b p1e p2e rs rsb ib2v vdd low integ2
 xquantizer1 o2v vcmov low qv qbv vdd low comparator
 vinjectv o2v outv dc 0 ac 1
 lclosev outv av 1e15
 
 xbias2 vdd low ib1i ib2i vcmii vcmii vcmgi vcmgi vcmoi vcmoi bias
-xnetwork2 vcmoi ai o2i vcmii vcmoi p1 p1b p2 p2b p1e p2e rs rsb vdd low integ2_network
-xota2 vcmii ai outi ib2i vdd low ota_ab
+xsecond2 vcmoi ai o2i ai outi vcmii vcmoi p1 p1b p2 p2b p1e p2e rs rsb ib2i vdd low integ2
 xquantizer2 o2i vcmoi low qi qbi vdd low comparator
 vinjecti o2i outi dc 0 ac 0
 iinjecti 0 o2i dc 0 ac 1
