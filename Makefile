@@ -1,6 +1,6 @@
 CONFIG := signoff/moorc.toml
 CONFIGS := signoff/ota_ab.toml signoff/integ1.toml signoff/integ2.toml signoff/testcaps.toml signoff/comparator.toml \
-           signoff/clockgen.toml $(CONFIG)
+           signoff/clockgen.toml signoff/bias.toml $(CONFIG)
 BLOCK_BENCHES := integ1_step integ1_cds ota1_loop ota2_loop refs_loop bias_startup vref_first clockgen_timing
 WHOLE_BENCHES := modulator testmode testmode_gain
 
@@ -18,7 +18,7 @@ mc: core
 
 core: build/extracted/integ1.merged.spice build/extracted/integ2.merged.spice build/extracted/ota_ab.merged.spice \
       build/extracted/testcaps.merged.spice build/extracted/comparator.merged.spice \
-      build/extracted/clockgen.merged.spice
+      build/extracted/clockgen.merged.spice build/extracted/bias.merged.spice
 
 # Magic's extraction holds every finger as a device of its own; the benches simulate the merged netlists
 build/extracted/%.merged.spice: build/layout/%.gds
@@ -45,6 +45,10 @@ build/layout/comparator.gds: layout/comparator.py layout/draw.py
 build/layout/clockgen.gds: layout/clockgen.py layout/draw.py
 	python3 layout/clockgen.py $@
 
+# the bias draws its resistors with the OTA's resistor
+build/layout/bias.gds: layout/bias.py layout/draw.py layout/ota_ab.py
+	python3 layout/bias.py $@
+
 doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
@@ -60,8 +64,11 @@ doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
 doc/clockgen_layout.png: build/layout/clockgen.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
+doc/bias_layout.png: build/layout/bias.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passive_low ff_hot_passive_high
-CROSSING_BENCHES := ota1_loop ota2_loop integ1_step integ1_charge bias_startup clockgen_timing comparator_decide
+CROSSING_BENCHES := ota1_loop ota2_loop integ1_step integ1_charge bias_startup refs_loop clockgen_timing comparator_decide
 
 crossings: core
 	for corner in $(CROSSINGS); do \

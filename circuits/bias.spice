@@ -42,7 +42,17 @@ XRI7 ri6 vcmiref vss sky130_fd_pr__res_high_po w=0.5 l=60
 XRI8 vcmiref ri8 vss sky130_fd_pr__res_high_po w=0.5 l=60
 XRI9 ri8 ri9 vss sky130_fd_pr__res_high_po w=0.5 l=60
 XRI10 ri9 vss vss sky130_fd_pr__res_high_po w=0.5 l=60
-XCI vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* every mim is split into units of 40 um or less (capm.6)
+XCI1 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI2 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI3 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI4 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI5 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI6 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI7 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI8 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI9 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCI10 vcmiref vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
 
 * vcmi buffer
 * the ota input pairs kick vcmi through their gate capacitance at every phase edge, and behind the divider
@@ -55,7 +65,16 @@ XMQ1 nq vcmiref tailu tailu sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as
 XMQ2 vcmi vcmi_fb tailu tailu sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMQ3 nq nq vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ vgs near vcmi, so both drains sit alike
 XMQ4 vcmi nq vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=8 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCIO vcmi vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCIO1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO4 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO5 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO6 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO7 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO8 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO9 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
+XCIO10 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=31.49 l=31.49
 
 * vcmo divider, half of vdd
 * decoupled to both rails alike, so the tap follows the supply ramp without the 20 us time constant of the
@@ -70,8 +89,10 @@ XRO7 ro6 ro7 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO8 ro7 ro8 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO9 ro8 ro9 vss sky130_fd_pr__res_high_po w=0.5 l=120
 XRO10 ro9 vss vss sky130_fd_pr__res_high_po w=0.5 l=120
-XCR1 vdd vcmoref sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCR2 vcmoref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCR1_1 vdd vcmoref sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
+XCR1_2 vdd vcmoref sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
+XCR2_1 vcmoref vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
+XCR2_2 vcmoref vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 
 * vcmo buffer
 * in reset the second integrator's input capacitors take charge from vcmo in every cycle and hand it to o1,
@@ -86,8 +107,46 @@ XMO1 no vcmoref tailo vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=1
 XMO2 vcmo vcmo_fb tailo vss sky130_fd_pr__nfet_01v8_lvt W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMO3 no no vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMO4 vcmo no vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCO1 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=155 l=155
-XCO2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=155 l=155
+XCO1_1 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_2 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_3 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_4 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_5 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_6 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_7 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_8 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_9 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_10 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_11 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_12 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_13 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_14 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_15 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_16 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_17 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_18 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_19 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO1_20 vdd vcmo sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_3 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_4 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_5 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_6 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_7 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_8 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_9 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_10 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_11 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_12 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_13 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_14 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_15 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_16 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_17 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_18 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_19 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
+XCO2_20 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=34.51 l=34.51
 
 * vcmg follower
 * the pair is lvt, wide and has its body on the tail: a regular pmos above a 0.49 V input leaves the tail
@@ -104,44 +163,88 @@ XMP2 vcmg vcmg_fb tail tail sky130_fd_pr__pfet_01v8_lvt W=200 L=1 nf=1 ad=58 as=
 XMN1 nd nd vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMN2 vcmg nd vss vss sky130_fd_pr__nfet_01v8_lvt W=60 L=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* vcmg decoupling, 257 pF in about 0.125 mm2
-* a 7 pC kick moves vcmg by about 27 mV before the follower pulls it back
-XCG1 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-XCG2 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-XCG3 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-XCG4 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-XCG5 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-
-* estimated wire loads
-Cwire_vn vn vss 20f
-Cwire_vp vp vss 20f
-Cwire_m2d m2d vss 3f
-Cwire_rs rs vss 3f
-Cwire_x x vss 2f
-Cwire_y y vss 2f
-Cwire_ri1 ri1 vss 2f
-Cwire_ri2 ri2 vss 2f
-Cwire_ri3 ri3 vss 2f
-Cwire_ri4 ri4 vss 2f
-Cwire_ri5 ri5 vss 2f
-Cwire_ri6 ri6 vss 2f
-Cwire_vcmiref vcmiref vss 5f
-Cwire_ri8 ri8 vss 2f
-Cwire_ri9 ri9 vss 2f
-Cwire_tailu tailu vss 3f
-Cwire_nq nq vss 3f
-Cwire_ro1 ro1 vss 2f
-Cwire_ro2 ro2 vss 2f
-Cwire_ro3 ro3 vss 2f
-Cwire_ro4 ro4 vss 2f
-Cwire_ro6 ro6 vss 2f
-Cwire_ro7 ro7 vss 2f
-Cwire_ro8 ro8 vss 2f
-Cwire_ro9 ro9 vss 2f
-Cwire_tail tail vss 5f
-Cwire_nd nd vss 3f
-Cwire_vcmoref vcmoref vss 5f
-Cwire_tailo tailo vss 3f
-Cwire_no no vss 3f
-
+* vcmg decoupling, 250 pF
+* a 7 pC kick moves vcmg by about 27 mV before the follower pulls it back. less decoupling settles vcmg
+* sooner, but then too little of the kick is left at the end of phase 1 for the model's kick fit, which
+* rejects 100 pF at tt, ss_hot and ff_hot.
+XCG1 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG2 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG3 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG4 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG5 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG6 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG7 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG8 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG9 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG10 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG11 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG12 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG13 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG14 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG15 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG16 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG17 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG18 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG19 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG20 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG21 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG22 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG23 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG24 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG25 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG26 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG27 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG28 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG29 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG30 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG31 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG32 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG33 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG34 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG35 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG36 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG37 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG38 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG39 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG40 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG41 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG42 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG43 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG44 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG45 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG46 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG47 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG48 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG49 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG50 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG51 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG52 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG53 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG54 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG55 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG56 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG57 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG58 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG59 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG60 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG61 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG62 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG63 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG64 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG65 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG66 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG67 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG68 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG69 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG70 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG71 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG72 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG73 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG74 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG75 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG76 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG77 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG78 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG79 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
+XCG80 vcmg vss sky130_fd_pr__cap_mim_m3_1 w=39.36 l=39.36
 .ends bias

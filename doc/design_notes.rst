@@ -76,6 +76,33 @@ Bias and references
   cell's floorplan. Brown-out case of bench vref_first at tt, and scratch copies of its composed deck at tt and
   ff_hot.
 
+* Before the bias was drawn, its 250 pF on vcmg (80 MIM units of 39.36 um, about 0.13 mm2 with their spacing,
+  half of the drawn bias) was weighed against less decoupling and a faster follower. Three scratch copies of the
+  bias schematic ran integ1_step and refs_loop at tt and ff_hot (``signoff sim`` in scratch trees, the other
+  cells extracted); the kick left at the end of phase 1 is the largest change of vcmg over a phase 1 with a
+  repeated decision:
+
+  ========================================  ===========  ==========  ==========  ==========  ===============
+  vcmg decoupling and follower               kick left    kick left   settling    vcmg_pm     model's kick fit
+                                             tt (mV)      ff_hot      tt (us)     tt (deg)
+  ========================================  ===========  ==========  ==========  ==========  ===============
+  250 pF, 30 uA, pair W = 200 um (drawn)     11.7         9.2         0.487       89.9        fits
+  100 pF, 30 uA, pair W = 200 um             10.2         5.9         0.485       86.9        fails
+  100 pF, 60 uA, pair W = 400 um             2.1          0.6         0.471       85.8        fails
+  ========================================  ===========  ==========  ==========  ==========  ===============
+
+  Every case keeps vcmg well within the plan's 50 mV of vcmi. The faster follower would save 48 units (about
+  0.08 mm2) for 30 uA more supply current, with the bias already 12 uA over the plan's 50 uA. Both smaller cases
+  leave the model's fit of the kick without a level to fit, because the level before each kick hardly moves
+  (fit_kick reads -0.33 and -48 for the share left, which must lie in 0 to 1), so the model could not be
+  characterised with them. The bias keeps 250 pF. The decoupling lies over the bias's own devices, on a met3
+  sheet on vss that shields them, so the devices add no area of their own. A model whose kick terms go to zero
+  when the kick has gone would let the follower take the faster form. Bench figures from the scratch trees
+  above, and ``moorc.model.fit_kick`` on their printed levels.
+* The drawn bias (layout/bias.py) is 262,700 um2 (bias.area_um2 of ``signoff run signoff/bias.toml``), of which
+  the MIM arrays take nearly all: 80 units on vcmg, 10 each on vcmi and vcmiref, 40 on vcmo and 4 on vcmoref,
+  each 40 um or less a side. The schematic holds the same units, and LVS matches them (signoff/bias.toml).
+
 Clock generator
 ---------------
 

@@ -122,7 +122,7 @@ drawn cells against the specification's limits (`signoff help`). Its last line i
 
 | Target | Runs |
 |---|---|
-| `make core` | draws the OTA, the first integrator and the test pairs (`build/layout/*.gds`), extracts them with Magic and merges the fingers of each extracted device (`build/extracted/*.merged.spice`) |
+| `make core` | draws every leaf of the IP (the OTA, both integrators, the test pairs, the comparator, the clock generator and the bias) into `build/layout/*.gds`, extracts each with Magic and merges the fingers of each extracted device (`build/extracted/*.merged.spice`) |
 | `make typ` | the whole modulator at tt, sensor ratio 0.45 |
 | `make corners` | every bench at every corner, without mismatch |
 | `make mc` | the first-integrator charge bench over 20 fixed-seed mismatch samples at tt, and integ1_pattern over the same 20 seeds (printed, not a row) |
@@ -131,24 +131,26 @@ drawn cells against the specification's limits (`signoff help`). Its last line i
 | `make logic` | the sinc2 decimator's bench around the model under Verilator, its reset test in Icarus, and the stock OpenROAD flow on sky130hd with the timing of the routed block at the slow and fast libraries |
 | `make testmode` | test mode with the equal and the gain pair at tt, the model's test-mode words, and doc/tester_procedure.md from them |
 | `make datasheet` | doc/datasheet.md and its plots from the last `signoff run signoff/moorc.toml` (run first if there is none) |
-| `make test` | pytest, then `signoff run` on signoff/ota_ab.toml, signoff/integ1.toml, signoff/testcaps.toml and signoff/moorc.toml |
+| `make test` | pytest, then `signoff run` on the configuration of each drawn cell and on signoff/moorc.toml |
 
-Each drawn cell is judged twice. signoff/integ1.toml, signoff/ota_ab.toml and signoff/testcaps.toml (kind analog)
-run DRC in KLayout and Magic, LVS in netgen, the capacitance extraction and one row on the cell alone (the
-stability of each integrator on its extraction, and the pair ratios of the test pairs). In signoff/moorc.toml the
-three cells carry their layouts, so every bench there simulates the extractions.
+Each drawn cell is judged twice. Its own configuration of kind analog (signoff/ota_ab.toml, integ1.toml,
+integ2.toml, testcaps.toml, comparator.toml, clockgen.toml and bias.toml) runs DRC in KLayout and Magic, LVS in netgen, the
+capacitance extraction, one row on the cell alone and a planted layout fault. The rows are the stability of each
+integrator on its extraction, the pair ratios of the test pairs, the comparator's decisions at +-2 mV and the clock
+generator's phase gaps, and the start-up of the bias. In signoff/moorc.toml every drawn cell carries its layout,
+so every bench there simulates the extractions, and the top level moorc is a netlist that the decks include.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block (leaves `ota_ab`, `bias`, `comparator`, `clockgen`, `testcaps`; the drawn core `integ1`; levels `integ2`, `moorc`) |
-| `layout/` | klayout.db scripts of the OTA (`ota_ab.py`), the core (`integ1.py`) and the test pairs (`testcaps.py`), and `picture.py`, which draws the layout pictures in doc/ |
+| `layout/` | one klayout.db script a drawn cell (`ota_ab.py`, `integ1.py`, `integ2.py`, `testcaps.py`, `comparator.py`, `clockgen.py`, `bias.py`), the drawing module that they share (`draw.py`), and `picture.py`, which draws the layout pictures in doc/ |
 | `tb/` | ngspice testbenches, one for each row, `tb/char/` for the model's characterisation, and `crossings.toml` for `make crossings` |
 | `model/` | the real-number model of the loop (`moorc_model.sv`) and its top with the decimator (`model_top.sv`) |
 | `rtl/`, `verif/` | the sinc2 decimator, its self-checking bench around the model and its reset test |
 | `flow/` | the OpenROAD flow script of the decimator, its configuration, constraints and timing script |
 | `moorc/` | Python measurements (count, currents, Vo1 range, decision errors, ratio error, trim, model parameters), the bench commands of the modulator, the model and the decimator, the generators of the tester procedure and the datasheet, and the finger merge of extracted netlists |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | `moorc.toml`, `integ1.toml`, `ota_ab.toml`, `testcaps.toml`, the copies of the locked limits, and the pending list |
-| `doc/` | datasheet, tester procedure, model description, design review, design notes with the CI cost table, crossings, plots and the layout picture |
+| `signoff/` | `moorc.toml`, one configuration a drawn cell (`ota_ab.toml`, `integ1.toml`, `integ2.toml`, `testcaps.toml`, `comparator.toml`, `clockgen.toml`, `bias.toml`), the copies of the locked limits, and the pending list |
+| `doc/` | datasheet, tester procedure, model description, design review, design notes with the CI cost table, crossings, plots and the layout pictures |
