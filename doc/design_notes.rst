@@ -102,6 +102,14 @@ Bias and references
 * The drawn bias (layout/bias.py) is 262,700 um2 (bias.area_um2 of ``signoff run signoff/bias.toml``), of which
   the MIM arrays take nearly all: 80 units on vcmg, 10 each on vcmi and vcmiref, 40 on vcmo and 4 on vcmoref,
   each 40 um or less a side. The schematic holds the same units, and LVS matches them (signoff/bias.toml).
+* With the bias drawn, ib1 read 5.52 uA at tt against 5.20 uA on its schematic, and the whole runs drew 330.4 uA
+  at tt and 511.5 uA at ff_hot against 312.6 uA and 499.4 uA. The layout draws m1 and the sinks as 5 um fingers
+  and the degenerated half as 10 um fingers, while the schematic gave m1 one finger of 10 um. The kit bins its
+  models by finger width, so the ratio of the beta multiplier moved. With the drawn finger counts in the
+  schematic it reads 5.52 uA, as the extraction does. Every device of the bias schematic now carries the number
+  of fingers that is drawn, and rs is 80.3 um long instead of 77 um, which gives 5.23 uA on the schematic and on
+  the extraction alike. Bench bias_startup at tt (schematic in a scratch tree, and the extraction), and bench
+  modulator at every corner before the change.
 
 Clock generator
 ---------------
@@ -336,7 +344,57 @@ Model
   read -0.0040 % at 0.40, -0.0136 % at 0.60 and -0.0115 % at 0.50 against +0.0021 % for the test pair, so the
   ratio error with a trim read there is +0.006 to +0.016 %FS at 27 C. The difference lies in the patterns'
   histories of decisions, not in the test path. Which of the terms that depend on the history (the vcmg kick,
-  the settling of repeated steps) carries it was not found in these runs, and model_pattern_040 stays open.
+  the settling of repeated steps) carries it was not found in these runs.
+
+* The model had no leakage term. ``tb/char/leakage.sp`` holds a, g and o1 at vcmi, vcmg and vcmo and reads the
+  currents that the circuit draws from a and g with every switch open, after phase 1 and both hold switches have
+  left the floating plates at their operating levels. A first cut held a and g with sources that followed the
+  references and read 39 nA from g at ss_hot, which was the charging of the 10 pF cable while vcmg still crept
+  by 2.5 uV/us at 41 us, so the levels are now sampled at 38 us. In test mode the sensor pin sc floated behind
+  its open switch to a level that the operating point leaves undefined, and the deck read 376 pA from g in a
+  scratch run and 598 pA in bench pattern_tester at ss_hot with the same header and netlist. The pin is now held
+  at g's level, and the deck reads 172 pA (scratch run at ss_hot). In sensor mode it reads 51 pA from a and
+  274 pA from g at ss_hot, and 0.6 pA and 2.7 pA at ss_cold, which is mostly the simulator's gmin across the
+  junctions. Scratch runs of the deck with the headers and netlist of the pattern_tester run at ss_cold.
+* The leak from a in phase 2 comes off the floating hold capacitor, so it moves g, and the lower plate takes the
+  same charge from g. Over a whole cycle the model then moves o1 by ((Cg/Ch + 3)·q_a + q_g)/Cf1, with q the
+  current times 1 us. The first cut took the charge off the hold capacitor alone and gave 14.6 uV a cycle in the
+  injection deck's sensor-mode configuration with the ss_hot currents, against 16.1 uV from the sum. The model
+  now gives 16.1 uV (scratch model runs with the parameters of pattern_tester at ss_cold).
+* The injection deck reads o1 over whole cycles and so carries the leak in its own configuration. The model's
+  share in that configuration is taken out of each kind's injection, and what remains in sensor mode is the
+  share that the sensor adds on g, (C1 + C2)/Ch·q_a/Cf1. Bench pattern_tester at the four corners: the three
+  pattern checks moved by +0.0009 % at ss_hot, +0.0012 % at ff_hot and under 0.00002 % at tt and ss_cold, and
+  model_test_pair by under 0.000002 %. At ff_hot that takes model_pattern_060 from +0.0032 to +0.0044 % and
+  model_pattern_050 from +0.0003 to +0.0015 %.
+* In the tree of commit 35c016b, pattern_tester at ss_cold gives -0.0105 %FS for model_pattern_040, so the row
+  is met at every corner, and the worst check is model_test_pair at -0.0156 % (ss_cold) and -0.0158 % (ss_hot).
+  Bench pattern_tester at the four corners in a clean clone.
+* The transistors' drift at 0.40 is not steady in its windows. At ss_cold the five period changes read +199,
+  -10, -19, -41 and -62 uV against a steady -175 uV in the model without its noise term, and the first one
+  stands out at every corner (+62 against about -200 uV at tt). A scratch copy of the pattern deck that wrote
+  vcmg, vcmi, g and a showed g at the end of phase 1 22 mV below the model's kick in the cycle in which the mode
+  changes (51 us). The difference decays with a tail that is still 0.6 to 0.8 mV at 65 and 67 us, while the
+  model's kick fit keeps 0.19 of it a cycle. The changes of sensor at 87 and 113 us move it by +4.9 and -4.2 mV.
+* The vcmi line is lower at the end of phase 1 than at the end of phase 2: by 0.29 mV at ss_cold and 0.13 mV
+  at tt in the test pair's cycles of kind 10, and by up to 68 uV in the patterns. The hold capacitors store the
+  level of phase 1, so the charge error is Cg times the mean difference, about 50 uV of o1 a cycle for the test
+  pair at ss_cold. The model takes vcmi as constant.
+* Rerunning the model on the same decisions with the transistors' g at the end of phase 1 in place of its own
+  vcmg moved the differences at ss_cold from -0.0173, -0.0111, -0.0021 and -0.0089 % (test pair, 0.40, 0.60,
+  0.50, noise term off, against the figures of the scratch deck) to -0.0154, -0.0057, -0.0054 and -0.0060 %.
+  The transistors' vcmi at the end of each phase as well took them to -0.0032, -0.0025, -0.0017 and -0.0030 %,
+  and at tt from -0.0070, -0.0058, +0.0008 and -0.0016 % to -0.0009, +0.0007, +0.0019 and +0.0010 %. The
+  differences are carried by the levels of vcmg and vcmi at the ends of the phases. A model term for them needs
+  a block bench that reads both references at the end of each phase over a history of decisions and modes, and
+  the vcmi disturbance could instead be cut at the first OTA's vcmi input.
+* A sensor-mode injection with the sensor in place was tried in a scratch copy of the injection deck with an
+  ideal 5:5 pF sensor and 10 pF of cable on each pin at ss_cold. Its drift over the four cycles 1, 1, 0, 0 read
+  +453, +450, +421, +23 and -81 uV in the periods from 39 to 79 us, against a steady -148 uV in the model,
+  because vcmg and vcmi at the end of phase 1 moved by 1 mV and 0.45 mV between 61 and 69 us, so no injection
+  could be read from it.
+* The pattern check runs the model with its seeded noise term against a noiseless transient. At ss_cold the
+  term moves the checks by up to 0.0017 % (0.50 pattern, scratch model runs), and it is left in.
 
 Simulation time
 ---------------
@@ -393,6 +451,30 @@ Simulation time
   2 ppm at tt, but at ff_hot vcmg 2 ns before the clock edge read 2.2 mV off, and the fit of the vcmg kick failed
   in the modulator, model and model_check benches. It stays at 5 ns. Whole sign-off of the working tree and
   ``signoff sim`` of integ1_step at ff_hot.
+
+* Drawing the comparator and the clock generator moves every whole run onto their extractions. The modulator
+  bench at tt was timed three ways on this machine, one after the other (``/usr/bin/time signoff sim
+  signoff/moorc.toml modulator --corner tt``), with the same count (115), model count (115) and no wrong
+  decision in each:
+
+  ==============================================  ===========  ==========  ========  ========  ==========  =======
+  tree                                             core-s       whole run   accepted  rejected  iterations  idd
+                                                                (s)         points    points                (uA)
+  ==============================================  ===========  ==========  ========  ========  ==========  =======
+  commit 29b6904 (comparator and clock generator   399.4        306         92,815    31,600    564,650     311.8
+  as schematics with wire loads)
+  this tree, both as schematics, no wire loads     370.7        279.8       84,350    26,499    496,625     311.7
+  this tree, both extracted                        512.4        402.6       97,242    34,158    561,771     312.6
+  ==============================================  ===========  ==========  ========  ========  ==========  =======
+
+  The extractions cost 28 % on every whole run, from the wiring they add to the nodes that switch in the first
+  nanoseconds after each clock edge (857 fF in the clock generator, 72 fF in the comparator), which the step
+  control must follow. A tt run with the clock generator alone extracted once read +62 and +56 mV as 0 (cycles 48
+  and 166), and a rerun of the same composed deck with more nodes saved read every decision right, the numerical
+  upset of the latch described under Decisions of the whole runs. No whole run of the sign-off has shown it.
+* model_check ran integ1_pattern at every corner beside pattern_tester, which ran it again. The two are now one
+  command bench, pattern_tester, which reads the tester-trim figures, the spreads and the model's check from one
+  integ1_pattern run a corner (``python3 -m moorc.pattern``).
 
 CI cost
 -------

@@ -15,10 +15,12 @@ With q_f the charge on the plate of Cf1 that moves between a and g, h(y) the vol
 decision y, g1 the level of g at the end of phase 1 and A the OTA's DC gain:
 
 * phase 1: g = g1 = vcmg + e, where e is what is left of the vcmg kicks. Cf1 and Ch(y[n-1]) share node a, so
-  q_f + Ch·h(y[n-1]) is kept, and the OTA holds a = vcmi - (o1 - vcmo)/A. Ch(y[n-1]) then stores a - g1.
+  q_f + Ch·h(y[n-1]) is kept less the charge q_a that leaks from a in a phase, and the OTA holds
+  a = vcmi - (o1 - vcmo)/A. Ch(y[n-1]) then stores a - g1.
 * phase 2: the charge of node g (C1, C2, the plate and cable capacitance Cs and Cf1) is kept while C1 returns
-  to vss or C2 rises to vref, and Ch(y[n]) floats, so a = g + h(y[n]). The settling residue of the step's kind
-  is added to o1 and shared back onto g, then the injected charge of that kind.
+  to vss or C2 rises to vref, less the charge q_g that leaks from g, and Ch(y[n]) floats, so a = g + h(y[n]).
+  The leak from a discharges Ch(y[n]) by q_a, whose lower plate takes q_a from g as well. The settling residue
+  of the step's kind is added to o1 and shared back onto g, then the injected charge of that kind.
 * second integrator: o2 moves by -(Ca·(o1 in phase 2 - vcmo) - Cb·(o1 in phase 1 - vcmo))/Cf2, with the leak
   of its finite gain.
 * vcmg: the drive charge of phase 1, q = Vref·C1·y[n] - C2·(level of C2's plate before), moves e to
@@ -46,6 +48,9 @@ netlist, extracted core included, in the run folder of the bench that needs them
      - ``tb/char/injection.sp`` with test=0: the sensor pins with their cable and no sensor, drive plates at vref
    * - injected charge of each kind, test mode
      - ``tb/char/injection.sp`` with test=1: the equal pair with vref at 0, because the pair cannot be taken out
+   * - leaked charge q_a and q_g, each mode
+     - ``tb/char/leakage.sp``: the currents out of a and g with every switch open, while a, g and o1 are held at
+       vcmi, vcmg and vcmo, over half the 2 us clock period
    * - vcmi (as seen at node a), vcmg, vcmo
      - ``tb/char/injection.sp``, levels at the end of phase 1
    * - comparator offset
@@ -60,6 +65,12 @@ netlist, extracted core included, in the run folder of the bench that needs them
    * - parasitic capacitance of g
      - the extracted core's capacitors on sc, the wire load of g, and the extracted wiring of g and of the test
        pair's common node, less that of the driven plates
+
+The injection deck reads o1 over whole cycles, so its figures already carry the leak as that deck has it, with
+no sensor on g or with vref at 0. The model runs the deck's decisions in its configuration with and without the
+leaked charges, and the difference is taken out of the injected charge of each kind, so that the leak is
+counted once. In sensor mode the term then adds the share of the leak from a that the sensor's capacitance on g
+carries to o1. In test mode the deck has the pair in place, so the two nearly cancel.
 
 Ngspice's devices are silent in a transient, so the noise term is the integrated noise of the on state of the
 hold switch with the plate capacitance, which is kT/C and the vcmg buffer's noise. It is an estimate, not a
@@ -77,8 +88,8 @@ at the tester's conditions, the Vo1 range over the grid, the cycles beyond vcmo 
 of the equal pair's ratio from the kit's MIM mismatch, which the trim carries into every reading. The errors of
 each grid point are written to ``ratio_error.csv`` in the run folder.
 
-Each bench runs its decks one after another, and the injection deck once for each mode that it needs: the
-modulator bench and the grid in sensor mode, the trim in test mode, and pattern_tester in both.
+Each bench runs its decks one after another, and the injection and leakage decks once for each mode that it
+needs: the modulator bench and the grid in sensor mode, the trim in test mode, and pattern_tester in both.
 
 The bench ``pattern_tester`` runs ``tb/integ1_pattern.sp`` once on the transistors. From that run it prints the
 error of each pattern less the equal pair read at the tester's conditions (``tb/integ1_charge.sp``), and it runs the
@@ -99,6 +110,7 @@ Limits of the model
   the capacitance of g is that of 10 pF of cable instead of 20 to 22 pF.
 * The vcmg buffer is linear in the model. Its levels are taken at 50 us, while in the whole runs vcmo still
   rises by about 35 mV over the first 15 cycles.
-* Leakage, the drive plates' settling and the second integrator's settling are not modelled apart. The
-  injection terms are o1's change over whole cycles, so they carry the leakage of their own bench at the corner,
-  with the sensor absent (sensor mode) or vref at 0 (test mode).
+* The drive plates' settling and the second integrator's settling are not modelled apart.
+* The leak is taken at fixed levels of a, g and o1 and split evenly between the phases. The plates of the idle
+  hold capacitor also leak, and that charge, which reaches a or g when the capacitor is next used, is not
+  modelled.

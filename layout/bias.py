@@ -196,11 +196,11 @@ def build(layout):
     y = divider(c, r, X0, y + 3.0, 60.0, ["vdd", "ri1", "ri2", "ri3", "ri4", "ri5", "ri6", "vcmiref", "ri8", "ri9",
                                             "vss"])
     rs_y = y + 3.0
-    ota_ab.resistor(c, X0, rs_y, 1.0, 77.0)
+    ota_ab.resistor(c, X0, rs_y, 1.0, 80.3)
     c.via1_pad(X0 + 1.08, rs_y + 0.25)
     r.link("rs", rs_y + 0.25, X0 + 1.24)
-    c.via1_pad(X0 + 2.08 + 77.0 + 1.0, rs_y + 0.75)
-    r.link("vss", rs_y + 0.75, X0 + 2.08 + 77.0 + 1.16)
+    c.via1_pad(X0 + 2.08 + 80.3 + 1.0, rs_y + 0.75)
+    r.link("vss", rs_y + 0.75, X0 + 2.08 + 80.3 + 1.16)
 
     # sinks and the core mirror, common-centroid about m1 with the start-up sense ms2 beside it
     y = rs_y + 5.0

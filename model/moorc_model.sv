@@ -21,6 +21,7 @@ module moorc_model (
     real residue_ppm [4] = '{0.0, 0.0, 0.0, 0.0};
     real injection_sensor [4] = '{0.0, 0.0, 0.0, 0.0};
     real injection_test [4] = '{0.0, 0.0, 0.0, 0.0};
+    real leak_sensor_a = 0.0, leak_sensor_g = 0.0, leak_test_a = 0.0, leak_test_g = 0.0;
     real kick_left = 0.0, kick_per_coulomb = 0.0, kick_phase2 = 0.0;
     real comparator_offset = 0.0, noise_rms = 0.0, swing = 0.5;
     int seed = 1;
@@ -81,6 +82,10 @@ module moorc_model (
             "injection_test_11": injection_test[3] = value;
             "injection_test_10": injection_test[2] = value;
             "injection_test_00": injection_test[0] = value;
+            "leak_sensor_a": leak_sensor_a = value;
+            "leak_sensor_g": leak_sensor_g = value;
+            "leak_test_a": leak_test_a = value;
+            "leak_test_g": leak_test_g = value;
             "kick_left": kick_left = value;
             "kick_per_coulomb": kick_per_coulomb = value;
             "kick_phase2": kick_phase2 = value;
@@ -134,17 +139,21 @@ module moorc_model (
     // one modulator period: decision at the edge, then phase 1 and phase 2
     task automatic cycle(input logic decision, input logic test_mode, input logic pair, input real c1_in,
                          input real c2_in);
-        real c1, c2, cs, cg, g1, a, o1, q_drive, charge, gnode, step, late, deviation;
+        real c1, c2, cs, cg, g1, a, o1, q_drive, charge, gnode, step, late, deviation, leak_a, leak_g;
         int kind;
 
         if (test_mode) begin
             c1 = pair ? c1_gain : c1_equal;
             c2 = pair ? c2_gain : c2_equal;
             cs = cs_test;
+            leak_a = leak_test_a;
+            leak_g = leak_test_g;
         end else begin
             c1 = c1_in;
             c2 = c2_in;
             cs = cs_sensor;
+            leak_a = leak_sensor_a;
+            leak_g = leak_sensor_g;
         end
         cg = c1 + c2 + cs;
         kind = 2 * int'(previous) + int'(decision);
@@ -154,7 +163,7 @@ module moorc_model (
         vcmg_error = kick_left * vcmg_error + kick_per_coulomb * q_drive;
         g1 = vcmg + vcmg_error + noise_rms * normal();
         // the ota holds a = vcmi - (o1 - vcmo) / gain1, solved for the output's deviation from vcmo
-        charge = qf + ch * hold[previous];
+        charge = qf + ch * hold[previous] - leak_a;
         deviation = -(charge - cf1 * (vcmi - vcmo) - ch * (vcmi - g1)) / (cf1 * (1.0 + 1.0 / gain1) + ch / gain1);
         a = vcmi - deviation / gain1;
         o1 = vcmo + deviation;
@@ -163,7 +172,10 @@ module moorc_model (
         o1_phase1 = o1;
 
         // phase 2: c1 returned or c2 driven, cf1 on g, ch(y[n]) floats between g and a
-        charge = c1 * (g1 - vref * decision) + c2 * g1 + cs * g1 + qf;
+        // The leak out of a discharges the floating hold capacitor, whose lower plate takes the same charge
+        // from g, so it moves g and reaches o1 through every capacitor on g.
+        hold[decision] = hold[decision] - leak_a / ch;
+        charge = c1 * (g1 - vref * decision) + c2 * g1 + cs * g1 + qf - leak_a - leak_g;
         d2_level = vref * !decision;
         deviation = -(charge + c2 * d2_level - (cg + cf1) * (vcmi - hold[decision]) + cf1 * vcmo)
                     / (cf1 + (cg + cf1) / gain1);

@@ -19,6 +19,7 @@ SOURCES = [ROOT / "model" / "moorc_model.sv", ROOT / "model" / "model_top.sv", R
 DECKS = {"step": "tb/integ1_step.sp", "noise": "tb/char/noise.sp", "comparator": "tb/char/comparator.sp",
          "loop": "tb/ota1_loop.sp"}
 INJECTION = "tb/char/injection.sp"
+LEAKAGE = "tb/char/leakage.sp"
 MODES = ("sensor", "test")
 KINDS = ("01", "11", "10", "00")
 CYCLES = 65536
@@ -35,6 +36,13 @@ TESTER_TEMP = 27
 # step bench sensor and the modulator bench's cable on the common plate
 STEP_SENSOR = 6e-12
 CABLE = 10e-12
+
+# each phase of the benches' 2 us clock, over which a leak takes its charge
+PHASE = 1e-6
+
+# the injection deck's decisions 1, 1, 0, 0 from the cycle at 33 us, and the cycles it reads for each kind
+INJECTION_EDGES = tuple(range(31, 57, 2))
+INJECTION_READS = {"01": (41, 49), "11": (43, 51), "10": (45, 53), "00": (47, 55)}
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -215,16 +223,66 @@ def fit_kick(before, phase1, phase2, charges, rest):
     return float(left), float(per_coulomb), phase2_left
 
 
-def characterise(header, netlist, folder, modes=MODES):
+def injection_script(mode):
+    """Model script of the injection deck: its decisions, its mode and no sensor."""
+    lines = []
+    for edge in INJECTION_EDGES:
+        decision = int(edge >= 33 and (edge - 33) % 8 < 4)
+        lines.append(f"{decision} {int(mode == 'test')} 0 0 0\n")
+    return "".join(lines)
+
+
+def cycle_changes(trace):
+    """o1's change over each kind of cycle read by the injection deck, from a model trace of its script."""
+    try:
+        rows = np.loadtxt(trace, ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"{trace}: {error}") from None
+    if rows.shape != (len(INJECTION_EDGES), 5):
+        raise ModelError(f"{trace}: {rows.shape[0]} cycles of {len(INJECTION_EDGES)}")
+    end = {edge: row[3] for edge, row in zip(INJECTION_EDGES, rows)}
+    return {kind: float(np.mean([end[cycle] - end[cycle - 2] for cycle in cycles]))
+            for kind, cycles in INJECTION_READS.items()}
+
+
+def leak_in_injection(binary, params, mode, folder):
+    """What the leak adds to o1 over each kind of cycle in the injection deck's own configuration.
+
+    The injection deck reads o1 over whole cycles, so its figures already carry the leak as the deck has it
+    (no sensor on g in sensor mode, vref at 0 in test mode). The model then adds the leak through its own
+    charge balance, so this share is taken out of the injection to avoid counting it twice.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    script_file = folder / f"injection_{mode}_script.txt"
+    script_file.write_text(injection_script(mode))
+    changes = []
+    for leaking in (True, False):
+        trial = dict(params)
+        trial.update({f"injection_{mode}_{kind}": 0.0 for kind in KINDS})
+        if mode == "test":
+            trial["vref"] = 0.0
+        if not leaking:
+            trial.update({f"leak_{mode}_{node}": 0.0 for node in "ag"})
+        name = f"injection_{mode}_{'leak' if leaking else 'tight'}"
+        trace = folder / f"{name}_trace.txt"
+        run_model(binary, write_params(trial, folder / f"{name}.txt"), cycles=10 * len(INJECTION_EDGES),
+                  test=int(mode == "test"), extra=[f"+script={script_file}", f"+trace={trace}"])
+        changes.append(cycle_changes(trace))
+    return {kind: changes[0][kind] - changes[1][kind] for kind in KINDS}
+
+
+def characterise(header, netlist, folder, binary, modes=MODES):
     """Model parameters at the corner of the header, from the block benches, one simulation at a time.
 
-    The injection deck runs once for each mode that the caller needs (sensor, test), and the terms of a mode
-    left out stay zero.
+    The injection and leakage decks run once for each mode that the caller needs (sensor, test), and the terms
+    of a mode left out stay zero. The model's binary takes the leak's share out of the injection.
     """
     results = {name: run_deck(deck, header, netlist, folder / name) for name, deck in DECKS.items()}
     for mode in modes:
         results[f"injection_{mode}"] = run_deck(INJECTION, header, netlist, folder / f"injection_{mode}",
                                                 [("test", int(mode == "test"))])
+        results[f"leakage_{mode}"] = run_deck(LEAKAGE, header, netlist, folder / f"leakage_{mode}",
+                                              [("test", int(mode == "test"))])
     step, noise, comparator, loop = (results[name] for name in DECKS)
     injection = results[f"injection_{modes[0]}"]
     params = {}
@@ -259,13 +317,17 @@ def characterise(header, netlist, folder, modes=MODES):
     params["cs_sensor"] = CABLE + plate
     params["cs_test"] = plate + parasitic(pairs, "c0", exclude=COMMON)
 
-    # settling residue and injection of each kind of step
+    # settling residue and injection of each kind of step, and the charge each phase leaks from a and g
     for kind in KINDS:
         params[f"residue_ppm_{kind}"] = need(step, [f"residue_{kind}_ppm"], "integ1_step")[0]
         for mode in MODES:
             found = results.get(f"injection_{mode}")
             value = 0.0 if found is None else need(found, [f"injection_{kind}_uv"], f"injection, {mode}")[0]
             params[f"injection_{mode}_{kind}"] = value * 1e-6
+    for mode in MODES:
+        found = results.get(f"leakage_{mode}")
+        currents = (0.0, 0.0) if found is None else need(found, ["leak_a_pa", "leak_g_pa"], f"leakage, {mode}")
+        params[f"leak_{mode}_a"], params[f"leak_{mode}_g"] = (current * 1e-12 * PHASE for current in currents)
 
     # vcmg: drive charge of each kind in phase 1 (c1 precharged for y = 1, c2 returned after y = 0)
     charges = [vref * STEP_SENSOR * (int(kind[1]) - (1 - int(kind[0]))) for kind in KINDS]
@@ -281,6 +343,10 @@ def characterise(header, netlist, folder, modes=MODES):
         raise ModelError(f"comparator offset {offset} mV is outside the stepped range")
     params["comparator_offset"] = offset * 1e-3
     params["noise_rms"] = need(noise, ["noise_uv"], "noise")[0] * 1e-6
+
+    for mode in modes:
+        for kind, share in leak_in_injection(binary, params, mode, folder / "leak_share").items():
+            params[f"injection_{mode}_{kind}"] -= share
     params["vdd"] = vdd
     return params, plates
 
@@ -366,16 +432,16 @@ def ratio_grid(binary, params, folder):
 
 def ratio_main(header, netlist, folder):
     # the grid runs in sensor mode at the corner, the trim and the test words in test mode at the tester's
+    binary = build(folder)
     if at_tester():
-        corner_params, plates = characterise(header, netlist, folder / "corner")
+        corner_params, plates = characterise(header, netlist, folder / "corner", binary)
         tester_params = corner_params
     else:
-        corner_params, plates = characterise(header, netlist, folder / "corner", ("sensor",))
+        corner_params, plates = characterise(header, netlist, folder / "corner", binary, ("sensor",))
         tester_params, _ = characterise(tester_header(header, folder / "tester"), netlist, folder / "tester",
-                                        ("test",))
+                                        binary, ("test",))
     corner_file = write_params(corner_params, folder / "params_corner.txt")
     tester_file = write_params(tester_params, folder / "params_tester.txt")
-    binary = build(folder)
 
     trim = trim_for(binary, tester_file)
     word_equal = reading(run_model(binary, tester_file, test=1, tsel=0)) * FULL_SCALE
@@ -410,8 +476,8 @@ def agreement(deck, header, netlist, folder, cycles):
     """The model's count over the same cycles as a whole-modulator deck, from the same reset."""
     text = (ROOT / deck).read_text() if not Path(deck).is_absolute() else Path(deck).read_text()
     c1, c2 = deck_param(text, "csensor1"), deck_param(text, "csensor2")
-    params, _ = characterise(header, netlist, folder, ("sensor",))
     binary = build(folder)
+    params, _ = characterise(header, netlist, folder, binary, ("sensor",))
     found = run_model(binary, write_params(params, folder / "params_corner.txt"), c1=c1, c2=c2, cycles=cycles)
     return int(need(found, ["count"], "model")[0])
 

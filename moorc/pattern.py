@@ -116,9 +116,9 @@ def tester_figures(measured, spreads, test_pair):
 
 def check_figures(measured, header, netlist, folder):
     """The untrimmed drift of each pattern through the model at the corner, beside the transistors'."""
-    params, _ = model.characterise(header, netlist, folder / "corner")
-    params_file = model.write_params(params, folder / "params_corner.txt")
     binary = model.build(folder)
+    params, _ = model.characterise(header, netlist, folder / "corner", binary)
+    params_file = model.write_params(params, folder / "params_corner.txt")
 
     text, edges = script((model.ROOT / DECK).read_text())
     (folder / "pattern_script.txt").write_text(text)

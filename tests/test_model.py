@@ -163,3 +163,33 @@ def test_tester_errors_take_the_model_sign():
     # a pattern that drifts up by 0.05 % reads 0.05 % low, and the trim adds back the test pair's -0.02 %
     errors = pattern.tester_errors({"040": 0.05, "060": -0.01}, -0.02)
     assert errors == pytest.approx({"040": -0.07, "060": -0.01})
+
+
+def test_injection_script_follows_the_injection_deck():
+    lines = [line.split() for line in model.injection_script("sensor").splitlines()]
+    assert len(lines) == len(model.INJECTION_EDGES) == 13
+    assert [line[0] for line in lines] == list("0110011001100")
+    assert all(line[1:] == ["0", "0", "0", "0"] for line in lines)
+    assert all(line[1] == "1" for line in (line.split() for line in model.injection_script("test").splitlines()))
+    by_edge = dict(zip(model.INJECTION_EDGES, (int(line[0]) for line in lines)))
+    for kind, cycles in model.INJECTION_READS.items():
+        assert all((by_edge[cycle - 2], by_edge[cycle]) == (int(kind[0]), int(kind[1])) for cycle in cycles)
+
+
+def test_cycle_changes_of_a_known_trace(tmp_path):
+    # o1 moves 10 uV a cycle, with 1, 2, 3 and 4 uV more in the cycles of kinds 01, 11, 10 and 00
+    extra = {41: 1, 49: 1, 43: 2, 51: 2, 45: 3, 53: 3, 47: 4, 55: 4}
+    level, rows = 0.8, []
+    for number, edge in enumerate(model.INJECTION_EDGES, start=1):
+        level += 10e-6 + 1e-6 * extra.get(edge, 0)
+        rows.append(f"{number} 0 0.7 {level:.12f} 0.9\n")
+    trace = tmp_path / "trace.txt"
+    trace.write_text("".join(rows))
+    changes = model.cycle_changes(trace)
+    assert changes == pytest.approx({"01": 11e-6, "11": 12e-6, "10": 13e-6, "00": 14e-6}, rel=1e-6)
+    trace.write_text("".join(rows[:-1]))
+    with pytest.raises(ModelError):
+        model.cycle_changes(trace)
+    trace.write_text("".join(rows[:-1]) + "13 0 0.7\n")
+    with pytest.raises(ModelError):
+        model.cycle_changes(trace)
