@@ -72,9 +72,20 @@ Bias and references
   plates through the test pairs' transmission gates, whose pmos are half on for the same reason, into the park
   devices that hold the idle test plates at vss. With the park devices also off (scratch copy of the extracted
   test pairs) 0.15 uA is left at both corners, and with only the pull-downs gated and the pull-ups left as they
-  were it was 28 uA and 126 uA. The park devices are to take rst when the test pairs are redrawn for the top
-  cell's floorplan. Brown-out case of bench vref_first at tt, and scratch copies of its composed deck at tt and
-  ff_hot.
+  were it was 28 uA and 126 uA. Brown-out case of bench vref_first at tt, and scratch copies of its composed
+  deck at tt and ff_hot. The park gates of each pair are now driven by a NOR of the pair's select and rst, so
+  the park devices are off in reset and hold the idle plates at vss again once it ends: 0.20 uA (tt) and
+  0.26 uA (ff_hot) are left, against 70.7 uA at tt before. Brown-out case of bench vref_first at tt and ff_hot
+  (``signoff sim`` with the redrawn test pairs).
+* With the park devices off in reset, the idle test plates float there. After vref came up 100 us ahead of vdd
+  they stayed near vref, and at 1.56 V once c0 and c1 had risen to vcmg, and when reset ended their park
+  devices pulled them to vss through the pairs onto c0 and c1, whose rest switches draw that charge from vcmg.
+  When reset ended vcmg fell 109 mV at tt, against 25 mV with the old park drive, and 97 mV at ff_hot. It was
+  back within 5 mV of its final level 8.6 us (tt, either drive) and 7.9 us (ff_hot) later. With vdd and vref
+  rising together the plates stay at vss, so the whole runs do not see it. The kick is left, because the
+  decimator holds valid low for two windows after reset. Scratch copies of the composed deck of vref_first at
+  tt and ff_hot (its first case run to 140 us) with the redrawn test pairs, and at tt with those of commit
+  35c016b.
 
 * Before the bias was drawn, its 250 pF on vcmg (80 MIM units of 39.36 um, about 0.13 mm2 with their spacing,
   half of the drawn bias) was weighed against less decoupling and a faster follower. Three scratch copies of the
@@ -199,6 +210,10 @@ Layout
   leakage into g at the hot corners held its 1 pF meter near -261 V (the equal pair read exactly 0 at ss_hot).
   The bench meters on 1 nF and reads the levels from a 1 ns grid. A 1 fF capacitor from d1 to g then moved the
   equal pair by -49 ppm, as expected. Bench testcaps_ratio at tt and ss_hot.
+* Test pairs: the park NORs are placed below the axis, in the empty corner that mirrors the mode decode, and
+  their outputs run on two more control verticals beside the others. The cell keeps its
+  31,759 um2 and the array is not touched, and both pair rows read as before (equal pair -0.063 to -0.048
+  ppm, gain pair 2.17 to 2.79 ppm). ``signoff run signoff/testcaps.toml``.
 
 First integrator benches
 ------------------------
@@ -241,6 +256,40 @@ First integrator benches
   injection dummy on a therefore carries 222 pA at 125 C that the layout does not have, and XMbalancea carries
   its p+ twice, so the extraction reads a 51 pA short of balance where the layout is within 1 pA. It is left as
   extracted. Same runs.
+* To remove the mechanism behind the balance (RV-17), the nmos switches on a, sc, left and the hold plates were
+  drawn in isolated p-wells inside deep n-well on vdd, the a switches' well tapped to vcmi and the sc switches'
+  to vcmg, and the five balance devices were removed. Magic extracts the wells as the bodies of the switches and
+  adds 17 fF from each well to vdd, with no well diode. The cell passed DRC and LVS alone, and at 125 C the
+  operating point with every switch open drew nothing from a and sc (under 1 fA, against 57 pA and 21 pA net of
+  the balance at ss_hot and 86 pA and 5 pA at ff_hot). The summing nodes do not stay at their levels, though.
+  When a drive plate falls in phase 2, g, a, left and the hold plates drop together by 0.44 to 0.47 V in test
+  mode (0.25 V on the 6:4 pF sensor with its cable) for about 40 ns before the OTA takes the charge, which
+  forward-biases every n+ junction in the wells. The equal pair then read -1.23 % a cycle at ss_hot and -0.70 %
+  at ff_hot in test mode (+0.012 % and -0.005 % with the bodies on vss), and the tester-trim figures rose to
+  +0.027 to +0.063 %FS. With the bodies on vss the same dip (0.48 V) ends 9 mV above vss at g and 27 mV at
+  a, so the junctions stay reverse-biased. A well lowers the leakage only while it sits within a
+  few tens of millivolts of its node (about 9 pA per mV of offset from a and 6 pA per mV from sc at ss_hot),
+  because the reverse current saturates above about 0.1 V. No fixed well level therefore gives both the
+  headroom for the dip and a lower leakage, and the redraw was not kept. Bench pattern_tester at ss_hot and
+  ff_hot, scratch copies of the composed integ1_charge deck at ss_hot on both trees and of integ1_pattern on the
+  redraw, with the summing nodes saved, and scratch operating points of both extracted cores at ss_hot and ff_hot.
+* With the balance kept, its skew was run as the review asked: the four extracted balance devices (XMbalancesc1 and
+  XMbalancesc2 merge into one) had their junction areas and perimeters scaled by 0.5 and 2 in scratch copies of
+  the composed netlists of pattern_tester at ss_hot and ff_hot, and the transistor half of the bench was rerun
+  (the test pair at the tester's conditions and integ1_pattern at the corner). The ratio error with the tester's
+  trim (0.40, 0.60 and 0.50 patterns, %FS):
+
+  ========  ============================  ============================  ============================
+  corner    as extracted                  balance junctions x 0.5       balance junctions x 2
+  ========  ============================  ============================  ============================
+  ss_hot    -0.0031, +0.0030, +0.0000     -0.0261, -0.0190, -0.0262     +0.0465, +0.0511, +0.0561
+  ff_hot    -0.0035, -0.0005, +0.0036     -0.0306, -0.0269, -0.0273     +0.0530, +0.0543, +0.0686
+  ========  ============================  ============================  ============================
+
+  A 2:1 skew stays inside the +-0.1 %FS rows but moves the figure by up to 0.065 %FS, three times the 0.02 aimed
+  at, and the isolated wells that would have removed the mechanism failed (entry above). The worst, +0.069 %FS at
+  ff_hot, is given beside the main figure in the README. Sign-off run of commit 35c016b (as extracted) and the
+  scratch copies of its pattern_tester netlists.
 * At ss_cold the y[n] flip-flop of the clock generator dropped its 1 at the falling edge of its clock while its
   input stayed high, so that cycle drove neither plate. integ1_pattern read +13 % at 0.60 and the test-mode whole
   run counted 124. It came and went with the time step (clean at 18 and 21 ns steps, and on a rerun), the
@@ -369,7 +418,13 @@ Model
   model_pattern_050 from +0.0003 to +0.0015 %.
 * In the tree of commit 35c016b, pattern_tester at ss_cold gives -0.0105 %FS for model_pattern_040, so the row
   is met at every corner, and the worst check is model_test_pair at -0.0156 % (ss_cold) and -0.0158 % (ss_hot).
-  Bench pattern_tester at the four corners in a clean clone.
+  Bench pattern_tester at the four corners in a clean clone. The drawing of the leaves did not close it: with
+  the comparator, clock generator, second integrator and bias of that tree as schematics the same bench read
+  -0.0109 % at ss_cold, and with only the clock generator extracted -0.0113 % (scratch trees). Between commit
+  29b6904 (-0.021 %) and 35c016b the clock generator's reset state, the second integrator's loop pins, the
+  removal of the estimated wire loads and the merged pattern bench changed, and which of them moved the 0.40
+  check was not isolated. The ratio error with the tester's trim met its +-0.02 %FS stretch at every corner in
+  the same runs (+0.0064 %FS at worst, at ss_cold for the 0.60 pattern).
 * The transistors' drift at 0.40 is not steady in its windows. At ss_cold the five period changes read +199,
   -10, -19, -41 and -62 uV against a steady -175 uV in the model without its noise term, and the first one
   stands out at every corner (+62 against about -200 uV at tt). A scratch copy of the pattern deck that wrote

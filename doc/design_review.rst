@@ -331,16 +331,19 @@ the right names what covers each finding now, or what is still open on signoff/p
        out, a 2:1 skew of the balance devices' junctions moves the 3-in-7 pattern with the tester's trim from
        -0.041 to -0.074 %FS at ss_hot and from -0.005 to +0.069 %FS at ff_hot.
      - margin
-     - The switches on a and g are to sit in isolated p-wells on vcmi and vcmg, so that their n+ junctions see
-       almost no bias and the balance devices go. Not drawn in this landing: the core redraw waits for the
-       other leaves, and the item stays on signoff/pending with the held-out figures as its best.
-     - signoff/pending (leakage_skew); pattern_tester at ss_hot and ff_hot with the junctions scaled, once the
-       core is redrawn
+     - The switches on a and g were drawn in isolated p-wells on vcmi and vcmg without the balance. It failed:
+       when a drive plate falls, the floating summing nodes dip by 0.25 to 0.47 V for about 40 ns, which
+       forward-biases the junctions in those wells (equal pair -1.23 % a cycle at ss_hot), and it was not kept.
+       The balance stays. Its skew (balance junctions at 0.5 and 2 times) moves the ratio error with the
+       tester's trim by up to 0.065 %FS, to +0.069 %FS at worst, inside the +-0.1 rows and beyond the 0.02
+       aimed at. The model gained a leakage term from a block deck with every switch open.
+     - skew runs and the well attempt in doc/design_notes.rst (First integrator benches); signoff/pending
+       (leakage_skew); tb/char/leakage.sp in every characterisation
    * - RV-18
      - The crossings were not rerun after the vcmo follower, the leakage balance and the vref-side wells.
      - verification gap
      - make crossings gains refs_loop and bias_startup, and runs once every leaf is drawn.
-     - make crossings; doc/crossings.rst (signoff/pending: crossings, while the bias is a schematic)
+     - make crossings; doc/crossings.rst
    * - RV-19
      - CI took 144.7 core-minutes and, confined to two cores, 71.3 minutes. Drawing the comparator and the clock
        generator moves every whole, pattern and model run onto their extractions, which no line of the cost table
@@ -348,14 +351,17 @@ the right names what covers each finding now, or what is still open on signoff/p
      - budget
      - One command bench, pattern_tester, runs the patterns once a corner and prints the tester-trim figures,
        the spreads and the model's check from that run. A tt whole run with the comparator and the clock
-       generator extracted was timed beside one without, and the cost table carries both.
-     - cost table in doc/design_notes.rst; the time that .ci/run prints
+       generator extracted took 512 core-seconds against 371 with both as schematics (28 % more), and the cost
+       table carries both. No saving in the benches makes up for it yet, so runtime stays pending.
+     - cost table in doc/design_notes.rst; the time that .ci/run prints; signoff/pending (runtime)
    * - RV-20
      - The bias and references draw 62 uA against the plan's 50, and the supply current at ff_hot is 499.4 uA.
        Drawn wiring adds switching current.
      - margin
-     - The supply current at every corner is entered in the cost of each drawn cell, before and after its
-       extraction, and in the README beside the tt row.
+     - The supply current at every corner is entered in the cost table before and after the leaves were
+       drawn, and in the README beside the tt row. Drawing the bias first raised it by 6 %, because its
+       schematic did not give the drawn finger widths, which the kit's models are binned by. The schematic now
+       gives them, and rs was lengthened to return the bias to its designed current.
      - modulator at every corner; cost table
    * - RV-21
      - With vref up and vdd ramping slowly, the drive pull-ups (well on vref) are half on while the pull-downs
@@ -363,9 +369,8 @@ the right names what covers each finding now, or what is still open on signoff/p
      - minor
      - The clock generator holds the pull-ups on and the pull-downs off while rst is high (102 to 71 uA at tt,
        363 to 248 uA at ff_hot). What is left flows through the test pairs' transmission gates, whose pmos are
-       also half on, into their park devices. With the park devices off as well (scratch copy) 0.15 uA is left
-       at both corners, so the park devices are to take rst when the test pairs are redrawn for the floorplan.
-     - vref_first (brown-out case), row vref_first_brownout (1 uA, tt and ff_hot; on signoff/pending)
+       also half on, into their park devices, which are turned off while rst is high.
+     - vref_first (brown-out case), row vref_first_brownout (1 uA, tt and ff_hot)
    * - RV-22
      - The test pairs take as much area as the first integrator.
      - margin
@@ -374,7 +379,10 @@ the right names what covers each finding now, or what is still open on signoff/p
    * - RV-23
      - At ss the patterns and the test pair part by about 0.026 %FS already at 27 C, and the model misses it.
      - margin
-     - Scratch runs at ss, 1.8 V and 27 C are recorded in doc/design_notes.rst (Model). The 5:5 pair as an
-       external sensor reads within 0.002 % of the pair in test mode with no cable and with 10 pF, so the sensor
-       path and the cable do not carry the difference for alternating decisions.
-     - pattern_tester at every corner; signoff/pending (model_pattern_040)
+     - The 5:5 pair as an external sensor reads within 0.002 % of the pair in test mode with no cable and with
+       10 pF at ss and 27 C, so the sensor path and the cable do not carry the difference. Forcing the
+       transistors' levels of g at the end of phase 1 and of vcmi at the end of each phase into the model
+       takes its differences at ss_cold to within 0.0032 %, so the levels of vcmg and vcmi over the history of
+       decisions carry it. In this tree model_pattern_040 is met at every corner (-0.0105 %FS at ss_cold) and
+       the tester-trim stretch of +-0.02 %FS is met as well, with the leaves drawn or as schematics.
+     - pattern_tester at every corner; runs in doc/design_notes.rst (Model)
