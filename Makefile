@@ -49,22 +49,7 @@ build/layout/clockgen.gds: layout/clockgen.py layout/draw.py
 build/layout/bias.gds: layout/bias.py layout/draw.py layout/ota_ab.py
 	python3 layout/bias.py $@
 
-doc/integ1_layout.png: build/layout/integ1.gds layout/picture.py
-	python3 layout/picture.py $< $@
-
-doc/integ2_layout.png: build/layout/integ2.gds layout/picture.py
-	python3 layout/picture.py $< $@
-
-doc/testcaps_layout.png: build/layout/testcaps.gds layout/picture.py
-	python3 layout/picture.py $< $@
-
-doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
-	python3 layout/picture.py $< $@
-
-doc/clockgen_layout.png: build/layout/clockgen.gds layout/picture.py
-	python3 layout/picture.py $< $@
-
-doc/bias_layout.png: build/layout/bias.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	python3 layout/picture.py $< $@
 
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_passive_low ff_hot_passive_high

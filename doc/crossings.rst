@@ -2,9 +2,10 @@ Crossings
 =========
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with
-``make crossings`` (``signoff sim tb/crossings.toml``), on the drawn core's extraction with its fingers merged and
-the other blocks as schematics with their estimated wire loads. The configuration tb/crossings.toml adds four
-corners to those of signoff/moorc.toml.
+``make crossings`` (``signoff sim tb/crossings.toml``), with every leaf simulated from its extraction with its
+fingers merged (the first integrator and its OTA, the second integrator, the test pairs, the comparator, the clock
+generator and the bias), on the tree of commit 98e44c4. The configuration tb/crossings.toml adds four corners to
+those of signoff/moorc.toml.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,9 @@ corners to those of signoff/moorc.toml.
      - 125 C
      - high
 
-Every row of signoff/moorc.toml that these benches feed was met at every crossing (60 row values). The main
-figures follow.
+Every row of signoff/moorc.toml that these benches feed was met at every crossing (76 row values). The
+comparator missed its own row at ff_hot_low, which is now the row comparator_decide_crossings of
+tb/crossings.toml, listed on signoff/pending. The main figures follow.
 
 .. list-table::
    :header-rows: 1
@@ -49,61 +51,81 @@ figures follow.
      - Limit
    * - first OTA DC gain, dB (ota1_loop)
      - 81.4
-     - 69.3
+     - 70.1
      - 79.9
-     - 77.6
+     - 78.3
      - 66 or more
    * - first integrator phase margin, deg (ota1_loop)
-     - 78.9
-     - 75.9
-     - 72.3
-     - 78.9
+     - 79.0
+     - 76.6
+     - 72.4
+     - 79.6
      - 55 or more
    * - o1 less vcmo at the loop's operating point, mV (ota1_loop)
      - 0.11
-     - -0.81
-     - 0.08
-     - -0.17
+     - -0.69
+     - 0.07
+     - -0.12
      - within 20
    * - second integrator phase margin, deg (ota2_loop)
-     - 90.6
-     - 88.1
-     - 87.7
+     - 90.7
+     - 88.0
+     - 87.9
      - 90.4
      - 55 or more
    * - slowest settling to 0.05 %, us (integ1_step)
-     - 0.63
-     - 0.59
-     - 0.22
-     - 0.72
+     - 0.64
+     - 0.38
+     - 0.26
+     - 0.70
      - 0.9 or less
    * - charge error per cycle, equal test pair, % (integ1_charge)
-     - -0.030
-     - 0.031
-     - -0.012
-     - 0.005
+     - -0.0070
+     - 0.0063
+     - -0.0062
+     - 0.0086
      - within 0.3
    * - bias start-up, us (bias_startup)
-     - 8.7
-     - 6.4
-     - 9.2
-     - 7.9
+     - 10.9
+     - 10.8
+     - 11.4
+     - 11.1
      - 20 or less
-   * - shortest phase gap, ns (clockgen_timing)
-     - 17.6
-     - 26.5
-     - 32.3
-     - 17.9
+   * - vcmo when reset ends less its final value, mV (bias_startup)
+     - -3.1
+     - -1.5
+     - -1.3
+     - -3.5
+     - within 5
+   * - vcmi, vcmg and vcmo phase margins, deg (refs_loop)
+     - 88.8, 90.2, 89.4
+     - 88.9, 91.1, 88.8
+     - 87.7, 89.6, 88.8
+     - 90.1, 92.1, 89.6
+     - 55 or more
+   * - shorter phase gap, ns (clockgen_timing)
+     - 22.2
+     - 33.1
+     - 40.8
+     - 22.5
      - 10 or more
+   * - strobe after phase 2, registers before phase 1, ns (clockgen_timing)
+     - 6.5, 5.8
+     - 9.2, 8.5
+     - 14.4, 10.8
+     - 5.7, 5.9
+     - 1 or more
    * - wrong decisions at 2 mV in 20 (comparator_decide)
      - 0
-     - 0
+     - 1
      - 0
      - 0
      - none
 
-The first OTA's gain is lowest at ff_hot_low (69.3 dB), where the low supply and the hot fast devices cost it
-about 7 dB against ff_hot, and it keeps 3.3 dB over the row. The settling at ff_hot_passive_high (0.72 us) is the
-slowest step of the four kinds, a y = 0 step after a y = 1 (kind 10), with the high MIM corner on Cf1.
-No block stopped working at a crossing, so no case was added as a row. The whole modulator and mismatch were
-not run at the crossings.
+The first OTA's gain is lowest at ff_hot_low (70.1 dB), where the low supply and the hot fast devices cost it
+about 6 dB against ff_hot. The settling at ff_hot_passive_high (0.70 us) is the slowest step of the four kinds,
+with the high MIM corner on Cf1. At ff_hot_low the comparator read the first -2 mV input after reset as 1 (the
+cycle from 7 us, after it had read +2 mV right in the cycle before) and decided the other 19 inputs right; a
+rerun gave the same. The comparator alone at ff_hot (comparator.toml) decides every input right, with about
+1 mV of margin on the 2 mV of the row. The whole modulator and mismatch were not run at the crossings. In the
+whole runs an error of the comparator is shaped by both integrators. ``make crossings`` took 3.9 minutes and 13.6 core-minutes on 8 cores.

@@ -93,16 +93,35 @@ refs_loop. With vref 100 us ahead of vdd (vref_first), the drive pull-ups and th
 sit on vref, draw nanoamperes from vref and leave vdd at its source's level. The clock generator's own rows are met
 at every corner.
 
-The drawn core (integ1, with the OTA as a subcell) is 188.6 by 170.7 um (32,188 um2, integ1.area_um2), the OTA
-alone 85.0 by 37.6 um (3,196 um2), and the test pairs 433.9 by 73.2 um (31,759 um2, testcaps.area_um2, with both
-pairs common-centroid in two dimensions as mirror halves inside a ring of dummies). Each passes DRC in KLayout and
-Magic and LVS in netgen in its own configuration (signoff/integ1.toml, signoff/ota_ab.toml, signoff/testcaps.toml,
-SIGNOFF PASS each). The extracted equal pair reads -0.064 to -0.048 ppm off 0.5 and the gain pair 2.17 to 2.79 ppm off
-4.5/9.5 at the four corners.
+Every leaf of the IP is drawn. Each passes DRC in KLayout and Magic and LVS in netgen in its own configuration,
+with its one row and a planted layout fault that a check catches (SIGNOFF PASS each):
+
+| Cell | Size (um) | Area (um2) | Matching | Row on the cell alone |
+|---|---|---|---|---|
+| integ1, the first integrator with the OTA as a subcell | 188.6 by 170.7 | 32,188 | Cf1 of 18 units, hold capacitors of two units each | o1_rest on the extraction |
+| ota_ab | 85.0 by 37.6 | 3,196 | input pair and first-stage mirror in abba order with dummies, bias mirror units interleaved | ota2_pm on the extraction |
+| testcaps, the test pairs | 433.9 by 73.2 | 31,759 | both pairs common-centroid in two dimensions as mirror halves inside a ring of dummies | pair ratios (equal pair -0.063 to -0.048 ppm off 0.5, gain pair 2.17 to 2.79 ppm off 4.5/9.5) |
+| integ2, with its OTA as a subcell | 111.4 by 85.8 | 9,555 | Ca and Cb from one 0.5 pF unit | ota2_pm_drawn |
+| comparator | 20.7 by 20.8 | 431 | input pair common-centroid with dummies, latch mirror-symmetric with equal output loads | comparator_decide at +-2 mV |
+| clockgen | 106.9 by 58.8 | 6,287 | gates in rows, the two delay chains alike | clock_gap12_drawn, clock_gap21_drawn |
+| bias | 429.4 by 611.8 | 262,698 | beta-multiplier devices and mirrors common-centroid, each divider one serpentine with dummies | bias_startup |
+
+The areas are each cell's area_um2 from its `signoff run`. The bias is mostly decoupling: 250 pF on vcmg, 96 pF
+on vcmo, 20 pF each on vcmi and its divider tap and 10 pF on the vcmo tap, as MIM units of 40 um or less over
+the bias's own devices (doc/design_notes.rst, Bias and references, gives the trade against a faster vcmg
+follower).
 
 ![first integrator layout](doc/integ1_layout.png)
 
 ![test pairs layout](doc/testcaps_layout.png)
+
+![second integrator layout](doc/integ2_layout.png)
+
+![comparator layout](doc/comparator_layout.png)
+
+![clock generator layout](doc/clockgen_layout.png)
+
+![bias layout](doc/bias_layout.png)
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. signoff/moorc.toml ends in SIGNOFF OPEN,
 because rows on signoff/pending miss. `signoff/pending` lists every row and budget that is not met, with its
