@@ -365,6 +365,7 @@ def build(folder):
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
     objects = folder / "verilator"
+    folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                            "--top-module", "model_top", "-Mdir", str(objects), "-o", "model_sim",
                            *map(str, SOURCES)], capture_output=True, text=True)
