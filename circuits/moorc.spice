@@ -7,7 +7,7 @@ Xcomparator o2 vcmo st q qb vdd vss comparator
 .subckt moorc_frontend vdd vss vref clk rst test tsel s1 s2 sc q o2 vcmo st y
 Xbias vdd vss ib1 ib2 vcmi vcmi vcmg vcmg vcmo vcmo bias
 Xclock clk rst q p1 p1b p1e p2 p2b p2e st h1 h2 u1 u1b l1 u2 u2b l2 rs rsb y yp vdd vss clockgen
-Xtest d1 d2 g rst s1 s2 sc test tsel vcmg vref vdd vss testcaps
+Xtest d1 d2 g s1 s2 sc test tsel vcmg vref vdd vss testcaps
 Xfirst d1 d2 g a1 o1 a1 o1 vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1 vdd vss integ1
 Xsecond o1 a2 o2 a2 o2 vcmi vcmo p1 p1b p2 p2b p1e p2e rs rsb ib2 vdd vss integ2
 

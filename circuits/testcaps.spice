@@ -1,4 +1,4 @@
-.subckt testcaps d1 d2 g rst s1 s2 sc test tsel vcmg vref vdd vss
+.subckt testcaps d1 d2 g s1 s2 sc test tsel vcmg vref vdd vss
 
 * mode decode
 Xtestb testb test vdd vss testcaps_inv
@@ -7,12 +7,6 @@ Xsel0 sel0 testb tsel vdd vss testcaps_nor
 Xsel1 sel1 testb tselb vdd vss testcaps_nor
 Xsel0b sel0b sel0 vdd vss testcaps_inv
 Xsel1b sel1b sel1 vdd vss testcaps_inv
-
-* The park devices are off while rst is high. In a brown-out the pmos of the drive switches, in wells on
-* vref, are half on because their gates cannot rise above vdd, and a park device that is on draws current from
-* vref through them.
-Xpark0 park0 rst sel0 vdd vss testcaps_nor
-Xpark1 park1 rst sel1 vdd vss testcaps_nor
 
 * sensor pins, through in normal mode
 Xpin1 d1 s1 testb test vref vss testcaps_tgate
@@ -23,8 +17,8 @@ XMpinc g testb sc vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd
 Xdrive01 d1 t01 sel0 sel0b vref vss testcaps_tgate
 Xdrive02 d2 t02 sel0 sel0b vref vss testcaps_tgate
 XMcom0 g sel0 c0 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-XMpark01 t01 park0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle plates held at vss
-XMpark02 t02 park0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpark01 t01 sel0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle plates held at vss
+XMpark02 t02 sel0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The common node of a pair that is not selected is held at vcmg, near the level of the common plate, so that
 * its switch to the plate sees no voltage. Left floating it sank towards vss, and the switch leaked from the plate
 * at the hot corners.
@@ -54,8 +48,8 @@ Xunit02j c0 t02 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xdrive11 d1 t11 sel1 sel1b vref vss testcaps_tgate
 Xdrive12 d2 t12 sel1 sel1b vref vss testcaps_tgate
 XMcom1 g sel1 c1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=15.8
-XMpark11 t11 park1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpark12 t12 park1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpark11 t11 sel1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpark12 t12 sel1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrest1 c1 sel1b vcmg vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xunit11a c1 t11 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66
 Xunit11b c1 t11 sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66

@@ -73,19 +73,22 @@ Bias and references
   devices that hold the idle test plates at vss. With the park devices also off (scratch copy of the extracted
   test pairs) 0.15 uA is left at both corners, and with only the pull-downs gated and the pull-ups left as they
   were it was 28 uA and 126 uA. Brown-out case of bench vref_first at tt, and scratch copies of its composed
-  deck at tt and ff_hot. The park gates of each pair are now driven by a NOR of the pair's select and rst, so
-  the park devices are off in reset and hold the idle plates at vss again once it ends: 0.20 uA (tt) and
-  0.26 uA (ff_hot) are left, against 70.7 uA at tt before. Brown-out case of bench vref_first at tt and ff_hot
-  (``signoff sim`` with the redrawn test pairs).
-* With the park devices off in reset, the idle test plates float there. After vref came up 100 us ahead of vdd
-  they stayed near vref, and at 1.56 V once c0 and c1 had risen to vcmg, and when reset ended their park
-  devices pulled them to vss through the pairs onto c0 and c1, whose rest switches draw that charge from vcmg.
-  When reset ended vcmg fell 109 mV at tt, against 25 mV with the old park drive, and 97 mV at ff_hot. It was
-  back within 5 mV of its final level 8.6 us (tt, either drive) and 7.9 us (ff_hot) later. With vdd and vref
-  rising together the plates stay at vss, so the whole runs do not see it. The kick is left, because the
-  decimator holds valid low for two windows after reset. Scratch copies of the composed deck of vref_first at
-  tt and ff_hot (its first case run to 140 us) with the redrawn test pairs, and at tt with those of commit
-  35c016b.
+  deck at tt and ff_hot.
+* The park devices were then driven by a NOR of their pair's select and rst, so that they were off in reset.
+  The brown-out case left 0.20 uA (tt) and 0.26 uA (ff_hot), against 70.7 uA at tt, but the change was not kept,
+  for two reasons. The idle plates float in reset, and the brown-out case took 567 s at tt against 48 s, with
+  622,103 Newton iterations for 31,999 time points against 34,946 for 16,964, while a shunt of 1e10 or 1e12 ohm
+  on every node (``option rshunt``) did not shorten it (both still running after 400 s). vref_first then cost
+  23.4 minutes in the clean-clone CI of commit 8801d0b against about 5. When reset ends, the park devices pull
+  the floating plates to vss through the pairs onto c0 and c1, whose rest switches draw that charge from vcmg:
+  vcmg fell 109 mV at tt after a vref-first start (25 mV with the park devices as drawn) and was back within
+  5 mV 8.6 us later. With the change model_test_pair at ss_cold moved from -0.0197 to -0.0282 %FS, outside
+  its row (the transistors' test pair by +0.0050 % and the model's by -0.0036 %). The release of the floating
+  plates as each bench's reset ends is the likely cause and was not isolated further. Tying the idle plates to their driven plates in reset, through
+  their transmission gates held on, would give them a defined level at no cost from vref, and is the next
+  attempt. Brown-out case of bench vref_first at tt and ff_hot with the changed test pairs, scratch copies of
+  the brown-out case alone at tt with and without the change (ngspice's rusage), the vref_first deck run to
+  140 us, and pattern_tester at ss_cold in the CI of commit 8801d0b and in a scratch tree of commit 44782b2.
 
 * Before the bias was drawn, its 250 pF on vcmg (80 MIM units of 39.36 um, about 0.13 mm2 with their spacing,
   half of the drawn bias) was weighed against less decoupling and a faster follower. Three scratch copies of the
@@ -210,10 +213,6 @@ Layout
   leakage into g at the hot corners held its 1 pF meter near -261 V (the equal pair read exactly 0 at ss_hot).
   The bench meters on 1 nF and reads the levels from a 1 ns grid. A 1 fF capacitor from d1 to g then moved the
   equal pair by -49 ppm, as expected. Bench testcaps_ratio at tt and ss_hot.
-* Test pairs: the park NORs are placed below the axis, in the empty corner that mirrors the mode decode, and
-  their outputs run on two more control verticals beside the others. The cell keeps its
-  31,759 um2 and the array is not touched, and both pair rows read as before (equal pair -0.063 to -0.048
-  ppm, gain pair 2.17 to 2.79 ppm). ``signoff run signoff/testcaps.toml``.
 
 First integrator benches
 ------------------------
@@ -534,88 +533,122 @@ Simulation time
 CI cost
 -------
 
-Core-minutes of each CI job. The column "landed before" is the last column of the earlier table, for the tree of
-commit 53e569d, whose clean-clone CI took 207 core-minutes and 31.5 minutes on the machine it landed from (418 and
-61 on a slower one). The column "priced" is what each job was priced at before it was added, from single
-``signoff sim`` runs at tt and ss_hot scaled to the corners that CI runs, as estimated before the whole
-sign-off ran. The column "now" is the wall time of
-each run in the clean-clone ``bash .ci/run`` of commit 4c87773, where eight simulations and, for a time, two more
-shared 8 cores, so it bounds the core time from above. That run took 24.6 minutes. The total is the core time
-that ``.ci/run`` printed for commit 3006158: 154.6 core-minutes in 22.7 minutes (149.9 and 22.5 for commit
-cb44fd6, with the same figures). The budget is 55 % of
-207, about 114 core-minutes, and runtime stays on signoff/pending.
+Core-minutes of each CI job. The column "before" is the wall time of each run in the clean-clone CI of commit
+4c87773, the last one before the leaves were drawn (154.6 core-minutes in all for commit 3006158 by the clock of
+``.ci/run``). The column "priced" is what each job was priced at before it landed: the whole runs at 1.28 times
+their earlier cost from the side-by-side timing above, the new cell configurations from single ``signoff run``
+of each, and the other jobs at their earlier figure. The column "now" is the wall time of each run in the
+clean-clone ``bash .ci/run`` of commit 8801d0b, where eight simulations shared 8 cores, so it bounds the core time
+from above. That run took 28.6 minutes and 175.9 core-minutes by the clock of ``.ci/run``. The budget is 150
+core-minutes, and about half the core-minutes plus three minutes on two cores, 91 minutes against 90, so
+runtime stays on signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Job
      - Runs
-     - Landed before
-     - Estimated
+     - Before
+     - Priced
      - Now
    * - modulator (with the characterisation for count_model), testmode, testmode_gain
      - 9 (testmode_gain at tt)
-     - 86
-     - 55 (a whole run at about 80 %, and 1.3 core-minutes of characterisation)
      - 87 (44 modulator, 36 testmode, 7 testmode_gain)
-   * - integ1_charge (20 mismatch samples at tt, clock from 27 us)
+     - 111
+     - 74.5 (36.7, 30.4, 7.4)
+   * - integ1_charge (20 mismatch samples at tt)
      - 20
-     - 21
-     - 14
      - 16
-   * - integ1_trim (clock from 27 us)
+     - 16
+     - 13.8
+   * - integ1_trim
      - 4
-     - 21 with integ1_pattern
-     - 6
      - 8
+     - 8
+     - 7.5
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
      - 9
-     - 8
      - 9
-   * - ota1_loop, ota2_loop, refs_loop, bias_startup, bias fault
-     - 20
-     - 0.5
-     - 0.8
+     - 8.9
+   * - ota1_loop, ota2_loop, refs_loop, bias_startup
+     - 16
      - 0.6
-   * - vref_first (new, tt and ff_hot)
+     - 0.6
+     - 0.7
+   * - vref_first (three cases, tt and ff_hot)
      - 2
-     -
-     - 2.8
      - 3.3
-   * - model (characterisation at the corner in sensor mode and at the tester's conditions in test mode, grid)
+     - 5 (the brown-out case added)
+     - 23.4 (the brown-out case with the idle plates floating, see Bias and references)
+   * - model (characterisation at the corner and at the tester's conditions, with the leakage deck, grid)
      - 4
-     - 16
-     - 12
      - 13
-   * - model_check (characterisation in both modes, integ1_pattern with the 0.50 pattern)
-     - 4
      - 15
-     - 16
-     - 17
-   * - pattern_tester (new: integ1_charge at the tester's conditions, integ1_pattern at the corner)
+     - 13.5
+   * - model_check (removed: its check is read from pattern_tester's run)
      - 4
-     -
-     - 10
+     - 17
+     - 0
+     - 0
+   * - pattern_tester (integ1_charge at the tester's conditions, integ1_pattern at the corner, the model's check)
+     - 4
      - 11
-   * - planted test-pair fault (make core, then the model at tt for trim_tester)
-     - 1
-     - 16 (four corners)
+     - 16
+     - 19.7
+   * - planted faults of signoff/moorc.toml (the start-up fault now rebuilds the cells with make core, the
+       test-pair fault runs the model at tt, the logic fault)
      - 3
-     - about 2
-   * - logic_bench, logic_flow, logic fault
+     - about 3
+     - 4
+     - 2.5 (152 s of wall time)
+   * - logic_bench, logic_flow
+     - 2
      - 3
      - 3
-     - 3
-     - 3
-   * - pytest, make core, signoff/ota_ab.toml, signoff/integ1.toml and signoff/testcaps.toml (new) with their
-       layout faults
+     - 2.8
+   * - pytest, make core, and signoff/ota_ab.toml, integ1.toml, testcaps.toml with their layout faults
      -
-     - under 2
      - under 3
      - under 3
+     - under 3
+   * - signoff/integ2.toml, comparator.toml, clockgen.toml and bias.toml (new), each with DRC, LVS, extraction,
+       its row and its layout fault
+     -
+     -
+     - 7 (0.2, 1.4, 3.8 and 1.7 core-minutes alone)
+     - under 3 of wall time
    * - total
      -
-     - 207 (clean-clone CI of 53e569d)
-     - 130
-     - 154.6 by ``time`` (clean-clone CI of 3006158), 149.9 (cb44fd6)
+     - 154.6 by ``time`` (clean-clone CI of 3006158)
+     - 180
+     - 175.9 by ``time`` (clean-clone CI of 8801d0b)
+
+The supply current of the whole runs at each corner, with the leaves as schematics with estimated wire loads
+(CI of commit 3006158) and with every leaf drawn and extracted (CI of commit 8801d0b), in uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leaves as schematics
+     - Leaves extracted
+   * - tt
+     - 311.8
+     - 314.1
+   * - ss_cold
+     - 207.1
+     - 217.6
+   * - ss_hot
+     - 315.9
+     - 313.1
+   * - ff_hot
+     - 499.4
+     - 485.8
+
+At tt the comparator and the clock generator, extracted, add 0.9 uA between them (the side-by-side timing
+above, 312.6 against 311.7 uA), and the bias's extraction gives the same ib1 as its schematic at tt once the
+schematic carries the drawn fingers (Bias and references). The supply current follows
+the bias current, which bias_startup of the same CI reads as 3.82, 5.23, 5.29 and 7.61 uA on ib1 at ss_cold, tt,
+ss_hot and ff_hot. The schematic's ib1 at the outer corners was not rerun, so how much of the change at ss_cold
+(+10.5 uA) and ff_hot (-13.6 uA) comes from the finger widths is not separated.

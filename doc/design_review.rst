@@ -369,8 +369,10 @@ the right names what covers each finding now, or what is still open on signoff/p
      - minor
      - The clock generator holds the pull-ups on and the pull-downs off while rst is high (102 to 71 uA at tt,
        363 to 248 uA at ff_hot). What is left flows through the test pairs' transmission gates, whose pmos are
-       also half on, into their park devices, which are turned off while rst is high.
-     - vref_first (brown-out case), row vref_first_brownout (1 uA, tt and ff_hot)
+       also half on, into their park devices. Turning the park devices off in reset left 0.20 uA, but the
+       floating idle plates made the case twelve times slower to simulate and moved model_test_pair at ss_cold
+       outside its row, so it was not kept. The idle plates are to be tied to their driven plates in reset.
+     - vref_first (brown-out case), row vref_first_brownout (1 uA, tt and ff_hot; on signoff/pending)
    * - RV-22
      - The test pairs take as much area as the first integrator.
      - margin

@@ -179,10 +179,8 @@ def array(c, sides):
 # switches beside the array, one column a tgate: drive of the equal pair, drive of the gain pair, sensor pin
 TGATE = [LEFT - 10.0 - 8.0 * index for index in range(3)]
 RUN = {"t01": 12.6, "t11": 11.9}
-CHANNEL = {"park0": 20.6, "park1": 21.2, "sel0": 21.8, "sel1": 22.4, "testb": 23.0, "sel0b": 23.6, "sel1b": 24.2,
-           "test": 24.8}
-CONTROL = {"test": 20.8, "testb": 21.6, "sel0": 22.4, "sel0b": 23.2, "sel1": 24.0, "sel1b": 24.8, "park0": 25.6,
-           "park1": 26.4}
+CHANNEL = {"sel0": 21.8, "sel1": 22.4, "testb": 23.0, "sel0b": 23.6, "sel1b": 24.2, "test": 24.8}
+CONTROL = {"test": 20.8, "testb": 21.6, "sel0": 22.4, "sel0b": 23.2, "sel1": 24.0, "sel1b": 24.8}
 RAIL = {"vss": 1.0, "vref": 2.0, "vdd": 3.0, "vcmg": 4.0}
 VSS, VREF, PLATE, SENSOR = 13.665, 32.635, 35.4, 34.2
 
@@ -199,8 +197,8 @@ def channel(c, net, x, y):
 
 def tgates(side):
     c = side.c
-    nets = [("t01", "sel0", "sel0b", "park0"), ("t11", "sel1", "sel1b", "park1"), ("s1", "testb", "test", None)]
-    for x, (plate, on, off, park_gate) in zip(TGATE, nets):
+    nets = [("t01", "sel0", "sel0b"), ("t11", "sel1", "sel1b"), ("s1", "testb", "test")]
+    for x, (plate, on, off) in zip(TGATE, nets):
         n = side.mos(x + 0.5, 14.5, 5, 0.15, 4)
         p = side.mos(x, 26.8, 5, 0.35, 8, "p", lvt=True, strap="toward")
         side.bus(n, n.sources(), 14.9, 15.5)
@@ -231,18 +229,16 @@ def tgates(side):
             side.box("met2", x + 2.5, 14.87, park.metal[1][2], 15.53)
             source = park.metal[0]
             side.box("met1", source[0], VSS, source[2], 14.5)
-            stub(c, *park.gate("right"), side.y(CHANNEL[park_gate]))
+            stub(c, *park.gate("right"), side.y(CHANNEL[off]))
 
     # channel lines from the control verticals to the last gate of each net
     for net, d in CHANNEL.items():
         ends = []
-        for x, (plate, on, off, park_gate) in zip(TGATE, nets):
+        for x, (plate, on, off) in zip(TGATE, nets):
             if net == on:
                 ends.append(x + 2.9)
             if net == off:
                 ends.append(x + 5.76)
-            if net == park_gate:
-                ends.append(x + 4.28)
         channel(c, net, max(ends), side.y(d))
 
     # rings, vss and vref lines, d1 and s1 lines to the edge
@@ -312,8 +308,10 @@ def corridor(c, side, c0_left, c1_drop):
         channel(c, net, x, side.y(d))
 
 
-def decode(c, side, gates, lines, pin):
+def decode(c, side):
     # inverters and nors in one row each of nmos and pmos, with their nets on met2 between the rows
+    gates = [("tselb", 5.6, ["tsel"]), ("sel0", 7.5, ["testb", "tsel"]), ("sel1", 11.3, ["testb", "tselb"]),
+             ("testb", 15.1, ["test"]), ("sel0b", 17.0, ["sel0"]), ("sel1b", 18.9, ["sel1"])]
     taps = {}
     for out, x, inputs in gates:
         devices = []
@@ -330,7 +328,7 @@ def decode(c, side, gates, lines, pin):
             side.box("met1", source[0], VSS, source[2], 14.6)
         (n_first, p_first), (n_last, p_last) = devices[0], devices[-1]
         source = p_first.metal[0]
-        side.box("met1", source[0], p_first.top - HALF if side.sign > 0 else HALF - p_first.y, source[2], 29.3)
+        side.box("met1", source[0], p_first.top - HALF, source[2], 29.3)
         if len(devices) == 2:
             for device, left, right, d in ((n_first, 1, 1, 14.85), (p_first, 1, 0, 27.5)):
                 other = n_last if device is n_first else p_last
@@ -339,14 +337,15 @@ def decode(c, side, gates, lines, pin):
                     side.via("met1", "met2", xc, d)
                 side.box("met2", x0, d - 0.16, x1, d + 0.16)
         drain_n, drain_p = n_last.metal[1], p_last.metal[1]
-        c.box("met1", drain_n[0], min(drain_n[1], drain_p[1]), drain_n[2], max(drain_n[3], drain_p[3]))
+        c.box("met1", drain_n[0], drain_n[1], drain_n[2], drain_p[3])
         taps.setdefault(out, []).append(n_last.centre(1))
-    edge = max(x + 1.9 * (len(inputs) - 1) for _, x, inputs in gates) + 1.79
-    side.ring(4.09, 13.56, edge, 16.64, "p", ["near"])
-    side.ring(4.09, 24.96, edge, 29.54, "n", ["far"])
+    side.ring(4.09, 13.56, 20.69, 16.64, "p", ["near"])
+    side.ring(4.09, 24.96, 20.69, 29.54, "n", ["far"])
     side.box("met1", RAIL["vdd"] - 0.3, 29.13, 4.5, 29.54)
     side.via("met1", "met3", RAIL["vdd"], 29.335)
 
+    lines = {"tsel": 17.0, "test": 17.6, "testb": 18.2, "tselb": 18.8, "sel0": 19.4, "sel1": 20.0, "sel0b": 20.6,
+             "sel1b": 21.2}
     for net, d in lines.items():
         xs = taps[net]
         for x in xs:
@@ -355,18 +354,9 @@ def decode(c, side, gates, lines, pin):
         side.box("met2", min(xs), d - 0.15, right, d + 0.15)
         if net in CONTROL:
             side.via("met2", "met3", right, d)
-    side.via("met2", "met3", 6.6, lines[pin])
-    side.box("met3", 6.4, lines[pin], 6.8, HALF)
-    side.pin("met3", pin, 6.4, HALF - 1.2, 6.8, HALF)
-
-
-# mode decode above the axis, park drive below it
-MODE = [("tselb", 5.6, ["tsel"]), ("sel0", 7.5, ["testb", "tsel"]), ("sel1", 11.3, ["testb", "tselb"]),
-        ("testb", 15.1, ["test"]), ("sel0b", 17.0, ["sel0"]), ("sel1b", 18.9, ["sel1"])]
-MODE_LINES = {"tsel": 17.0, "test": 17.6, "testb": 18.2, "tselb": 18.8, "sel0": 19.4, "sel1": 20.0, "sel0b": 20.6,
-              "sel1b": 21.2}
-PARK = [("park0", 5.6, ["rst", "sel0"]), ("park1", 9.4, ["rst", "sel1"])]
-PARK_LINES = {"rst": 17.0, "sel0": 17.6, "sel1": 18.2, "park0": 18.8, "park1": 19.4}
+    side.via("met2", "met3", 6.6, lines["tsel"])
+    side.box("met3", 6.4, lines["tsel"], 6.8, HALF)
+    side.pin("met3", "tsel", 6.4, HALF - 1.2, 6.8, HALF)
 
 
 def build(layout):
@@ -376,8 +366,7 @@ def build(layout):
     for side in (upper, lower):
         tgates(side)
     corridor(c, upper, c0_left, c1_drop)
-    decode(c, upper, MODE, MODE_LINES, "tsel")
-    decode(c, lower, PARK, PARK_LINES, "rst")
+    decode(c, upper)
 
     # control verticals, supply rails and their pins
     for net, x in CONTROL.items():

@@ -32,7 +32,7 @@ vlow low 0 0
 
 * two equal copies: one for voltage and one for current injection
 xbias1 vdd low ib1v ib2v vcmiv vcmiv vcmgv vcmgv vcmov vcmov bias
-xtest1 s1v s2v gv low s1pv s2pv scpv low low vcmgv vref vdd low testcaps
+xtest1 s1v s2v gv s1pv s2pv scpv low low vcmgv vref vdd low testcaps
 xfirst1 s1v s2v gv av o1v av outv vref vcmiv vcmgv vcmov p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1v vdd low integ1
 xsecond1 o1v a2v o2v a2v o2v vcmiv vcmov p1 p1b p2 p2b p1e p2e rs rsb ib2v vdd low integ2
 xquantizer1 o2v vcmov low qv qbv vdd low comparator
@@ -47,7 +47,7 @@ eshiftv shiftv av vcmov vcmiv 1
 lcommonv gv vcmgv 1e15
 
 xbias2 vdd low ib1i ib2i vcmii vcmii vcmgi vcmgi vcmoi vcmoi bias
-xtest2 s1i s2i gi low s1pi s2pi scpi low low vcmgi vref vdd low testcaps
+xtest2 s1i s2i gi s1pi s2pi scpi low low vcmgi vref vdd low testcaps
 xfirst2 s1i s2i gi ai o1i ai outi vref vcmii vcmgi vcmoi p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1i vdd low integ1
 xsecond2 o1i a2i o2i a2i o2i vcmii vcmoi p1 p1b p2 p2b p1e p2e rs rsb ib2i vdd low integ2
 xquantizer2 o2i vcmoi low qi qbi vdd low comparator

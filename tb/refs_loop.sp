@@ -38,7 +38,7 @@ xbiasv vdd low ib1v ib2v vcmiv vcmi_fbv vcmgv vcmg_fbv vcmov vcmo_fbv bias
 vinj_vcmiv vcmi_fbv vcmiv dc 0 ac {inject_vcmi}
 vinj_vcmgv vcmg_fbv vcmgv dc 0 ac {inject_vcmg}
 vinj_vcmov vcmo_fbv vcmov dc 0 ac {inject_vcmo}
-xtestv s1v s2v gv low s1pv s2pv scpv low low vcmgv vref vdd low testcaps
+xtestv s1v s2v gv s1pv s2pv scpv low low vcmgv vref vdd low testcaps
 xfirstv s1v s2v gv av o1v av o1v vref vcmiv vcmgv vcmov p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1v vdd low integ1
 xsecondv o1v a2v o2v a2v o2v vcmiv vcmov p1 p1b p2 p2b p1e p2e rs rsb ib2v vdd low integ2
 xquantizerv o2v vcmov low qv qbv vdd low comparator
@@ -58,7 +58,7 @@ vinj_vcmoi vcmo_fbi vcmoi dc 0 ac 0
 iinj_vcmii 0 vcmi_fbi dc 0 ac {inject_vcmi}
 iinj_vcmgi 0 vcmg_fbi dc 0 ac {inject_vcmg}
 iinj_vcmoi 0 vcmo_fbi dc 0 ac {inject_vcmo}
-xtesti s1i s2i gi low s1pi s2pi scpi low low vcmgi vref vdd low testcaps
+xtesti s1i s2i gi s1pi s2pi scpi low low vcmgi vref vdd low testcaps
 xfirsti s1i s2i gi ai o1i ai o1i vref vcmii vcmgi vcmoi p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1i vdd low integ1
 xsecondi o1i a2i o2i a2i o2i vcmii vcmoi p1 p1b p2 p2b p1e p2e rs rsb ib2i vdd low integ2
 xquantizeri o2i vcmoi low qi qbi vdd low comparator

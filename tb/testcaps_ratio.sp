@@ -15,7 +15,7 @@ vpin2 s2 0 0
 * d1 falls from vref as c1 does after a one, then d2 rises to vref as c2 does for a zero
 vdrive1 d1 0 pwl(0 {vref} 200n {vref} 205n 0)
 vdrive2 d2 0 pwl(0 0 700n 0 705n {vref})
-xdut d1 d2 g 0 s1 s2 sc test tsel vcmg vref vdd 0 testcaps
+xdut d1 d2 g s1 s2 sc test tsel vcmg vref vdd 0 testcaps
 
 * charge into the held plate, integrated on a 1 nF meter (1 mV is 1 pC). The resistor carries the leakage
 * at the hot corners, and its time constant of 1000 s leaves the meter's own decay below 0.001 ppm.

@@ -46,7 +46,7 @@ vup2b u2b 0 pwl(0 0 10u {vdd})
 vdown2 l2 0 pwl(0 0 10u {vdd})
 
 * the ota follows itself, off the network
-xtest d1 d2 g 0 s1 s2 sc test 0 vcmg vref vdd 0 testcaps
+xtest d1 d2 g s1 s2 sc test 0 vcmg vref vdd 0 testcaps
 xfirst d1 d2 g a o1 follow follow vref vcmi vcmg vcmo p1e p2e h1 h2 u1 u1b l1 u2 u2b l2 rs rsb ib1 vdd 0 integ1
 ccable1 s1 0 10p
 ccable2 s2 0 10p
