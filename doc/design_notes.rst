@@ -538,10 +538,10 @@ Core-minutes of each CI job. The column "before" is the wall time of each run in
 ``.ci/run``). The column "priced" is what each job was priced at before it landed: the whole runs at 1.28 times
 their earlier cost from the side-by-side timing above, the new cell configurations from single ``signoff run``
 of each, and the other jobs at their earlier figure. The column "now" is the wall time of each run in the
-clean-clone ``bash .ci/run`` of commit 8801d0b, where eight simulations shared 8 cores, so it bounds the core time
-from above. That run took 28.6 minutes and 175.9 core-minutes by the clock of ``.ci/run``. The budget is 150
-core-minutes, and about half the core-minutes plus three minutes on two cores, 91 minutes against 90, so
-runtime stays on signoff/pending.
+clean-clone ``bash .ci/run`` of commit bcfe911, where eight simulations shared 8 cores, so it bounds the core time
+from above. That run took 28.8 minutes and 165.6 core-minutes by the clock of ``.ci/run``. The budget is 150
+core-minutes, so runtime stays on signoff/pending; on two cores, at about half the core-minutes plus three
+minutes, it would take about 86 minutes against 90.
 
 .. list-table::
    :header-rows: 1
@@ -555,22 +555,22 @@ runtime stays on signoff/pending.
      - 9 (testmode_gain at tt)
      - 87 (44 modulator, 36 testmode, 7 testmode_gain)
      - 111
-     - 74.5 (36.7, 30.4, 7.4)
+     - 76.2 (37.8, 30.4, 8.0)
    * - integ1_charge (20 mismatch samples at tt)
      - 20
      - 16
      - 16
-     - 13.8
+     - 14.5
    * - integ1_trim
      - 4
      - 8
      - 8
-     - 7.5
+     - 9.1
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
      - 9
      - 9
-     - 8.9
+     - 9.5
    * - ota1_loop, ota2_loop, refs_loop, bias_startup
      - 16
      - 0.6
@@ -580,12 +580,12 @@ runtime stays on signoff/pending.
      - 2
      - 3.3
      - 5 (the brown-out case added)
-     - 23.4 (the brown-out case with the idle plates floating, see Bias and references)
+     - 4.3 (23.4 in the CI of commit 8801d0b, with the park change that was not kept)
    * - model (characterisation at the corner and at the tester's conditions, with the leakage deck, grid)
      - 4
      - 13
      - 15
-     - 13.5
+     - 13.1
    * - model_check (removed: its check is read from pattern_tester's run)
      - 4
      - 17
@@ -595,18 +595,18 @@ runtime stays on signoff/pending.
      - 4
      - 11
      - 16
-     - 19.7
+     - 23.1
    * - planted faults of signoff/moorc.toml (the start-up fault now rebuilds the cells with make core, the
        test-pair fault runs the model at tt, the logic fault)
      - 3
      - about 3
      - 4
-     - 2.5 (152 s of wall time)
+     - 3.9 (233 s of wall time)
    * - logic_bench, logic_flow
      - 2
      - 3
      - 3
-     - 2.8
+     - 2.7
    * - pytest, make core, and signoff/ota_ab.toml, integ1.toml, testcaps.toml with their layout faults
      -
      - under 3
@@ -622,10 +622,10 @@ runtime stays on signoff/pending.
      -
      - 154.6 by ``time`` (clean-clone CI of 3006158)
      - 180
-     - 175.9 by ``time`` (clean-clone CI of 8801d0b)
+     - 165.6 by ``time`` (clean-clone CI of bcfe911)
 
 The supply current of the whole runs at each corner, with the leaves as schematics with estimated wire loads
-(CI of commit 3006158) and with every leaf drawn and extracted (CI of commit 8801d0b), in uA:
+(CI of commit 3006158) and with every leaf drawn and extracted (CI of commit bcfe911), in uA:
 
 .. list-table::
    :header-rows: 1
@@ -644,7 +644,7 @@ The supply current of the whole runs at each corner, with the leaves as schemati
      - 313.1
    * - ff_hot
      - 499.4
-     - 485.8
+     - 485.7
 
 At tt the comparator and the clock generator, extracted, add 0.9 uA between them (the side-by-side timing
 above, 312.6 against 311.7 uA), and the bias's extraction gives the same ib1 as its schematic at tt once the

@@ -21,51 +21,55 @@ finite-gain error on the sensor's common plate.
 ## Results
 
 Every figure below comes from the `signoff run signoff/moorc.toml` of the clean-clone `bash .ci/run` of commit
-3006158 (22.7 minutes and 154.6 core-minutes on 8 cores, against a budget of about 114), at the four corners
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). The drawn first
-integrator, its OTA and the test pairs are simulated from their extractions, and the bias, comparator and clock
-generator as schematics with estimated wire loads. The worst corner is named. doc/datasheet.md still reads the sign-off of commit 3e980e1.
+bcfe911 (28.8 minutes and 165.6 core-minutes on 8 cores, against a budget of 150), at the four corners tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Every leaf (both
+integrators with their OTAs, the test pairs, the comparator, the clock generator and the bias) is simulated from
+its extraction, and the top level that joins them is a netlist with estimated wire loads on its routes. The worst
+corner is named. doc/datasheet.md still reads the sign-off of commit 3e980e1.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| 256-cycle count, ratio 0.45 | 112.2 to 118.2 | 115 | all corners | extracted core and test pairs |
-| 256-cycle count, test mode, equal pair | 125 to 131 | 128 | all corners | extracted core and test pairs |
-| 256-cycle count, test mode, gain pair (C1 5 pF, C2 4.5 pF) | 118.3 to 124.3 (own row, tt) | 121 | tt | extracted core and test pairs |
-| wrong decisions beyond 10 mV, whole runs | 0 (own rows) | 0 | all runs | extracted core and test pairs |
-| supply current, tt | 500 uA or less | 311.8 uA | tt | extracted core and test pairs |
-| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.027 to -0.014 % | tt sample 19 | extracted core and test pairs |
-| charge error left by a test-mode trim, same corner | +-0.1 % (own row) | -0.015 to -0.008 % | ss_cold | extracted core and test pairs |
-| ratio 0.40, periodic pattern, less the test pair at the same corner | +-0.1 % (own row) | -0.007 to 0.028 % | ss_cold | extracted core and test pairs |
-| ratio 0.60, periodic pattern, less the test pair at the same corner | +-0.1 % (own row) | -0.007 to 0.025 % | ss_cold | extracted core and test pairs |
-| ratio 0.50 (1, 0, 0, 1), periodic pattern, less the test pair at the same corner | +-0.1 % (own row) | -0.011 to 0.012 % | ss_hot | extracted core and test pairs |
-| ratio error at 0.40 with the tester's trim (1.8 V, 27 C) | +-0.1 %FS (own row), +-0.02 stretch | -0.039 to -0.008 %FS, stretch missed at ss_cold and ss_hot | ss_hot | extracted core and test pairs |
-| ratio error at 0.60 with the tester's trim | +-0.1 %FS (own row), +-0.02 stretch | -0.037 to -0.009 %FS, stretch missed at ss_cold and ss_hot | ss_hot | extracted core and test pairs |
-| ratio error at 0.50 with the tester's trim | +-0.1 %FS (own row), +-0.02 stretch | -0.024 to -0.003 %FS, stretch missed at ss_hot | ss_hot | extracted core and test pairs |
-| spread of the period changes, three patterns | 500 uV or less (own rows) | 10 to 164 uV | ss_cold | extracted core and test pairs |
-| first OTA DC gain in its integrator | 66 dB or more | 76.6 to 80.1 dB | ff_hot | extracted core |
+| 256-cycle count, ratio 0.45 | 112.2 to 118.2 | 115 | all corners | extracted leaves |
+| 256-cycle count, test mode, equal pair | 125 to 131 | 127 to 128 | tt, ss_cold | extracted leaves |
+| 256-cycle count, test mode, gain pair (C1 5 pF, C2 4.5 pF) | 118.3 to 124.3 (own row, tt) | 121 | tt | extracted leaves |
+| wrong decisions beyond 10 mV, whole runs | 0 (own rows) | 0 | all runs | extracted leaves |
+| supply current, tt | 500 uA or less | 314.1 uA (311.8 with the leaves as schematics, CI of 3006158) | tt | extracted leaves |
+| charge error per cycle, equal test pair, 20 mismatch samples | +-0.3 % | -0.013 to -0.001 % | tt | extracted leaves |
+| charge error left by a test-mode trim, same corner | +-0.1 % (own row) | -0.009 to 0.002 % | ff_hot | extracted leaves |
+| ratio 0.40, periodic pattern, less the test pair at the same corner | +-0.1 % (own row) | -0.010 to -0.002 % | ss_hot | extracted leaves |
+| ratio 0.60, periodic pattern, less the test pair at the same corner | +-0.1 % (own row) | -0.017 to -0.006 % | ss_hot | extracted leaves |
+| ratio 0.50 (1, 0, 0, 1), periodic pattern, less the test pair at the same corner | +-0.1 % (own row) | -0.015 to -0.008 % | ff_hot | extracted leaves |
+| ratio error at 0.40 with the tester's trim (1.8 V, 27 C) | +-0.1 %FS (own row), +-0.02 stretch | -0.003 to 0.002 %FS, stretch met | ff_hot | extracted leaves |
+| ratio error at 0.60 with the tester's trim | +-0.1 %FS (own row), +-0.02 stretch | 0.000 to 0.008 %FS, stretch met | ss_cold | extracted leaves |
+| ratio error at 0.50 with the tester's trim | +-0.1 %FS (own row), +-0.02 stretch | 0.001 to 0.008 %FS, stretch met | tt | extracted leaves |
+| the same with the leakage balance's junctions at 0.5 and 2 times (scratch skew runs, ss_hot and ff_hot) | aim: a move of 0.02 %FS at most | -0.031 to +0.069 %FS | ff_hot | extracted leaves, commit 35c016b |
+| spread of the period changes, three patterns | 500 uV or less (own rows) | 13 to 360 uV | ff_hot | extracted leaves |
+| first OTA DC gain in its integrator | 66 dB or more | 76.7 to 80.1 dB | ff_hot | extracted core |
 | first integrator phase margin | 55 deg or more | 74.9 to 77.8 deg | ss_cold | extracted core |
-| o1 less vcmo at the loop bench's operating point | +-20 mV (own row) | -0.35 to 0.11 mV | ff_hot | extracted core |
-| first integrator settling, 0.05 %, 6 pF, slowest of four kinds of step | 0.9 us or less | 0.34 to 0.56 us | ss_hot | extracted core |
-| improved CDS, o1 change seen by the floating capacitor, one against two | 2 or more (own row, 3 in theory) | 2.96 to 3.07 | ss_cold | extracted core |
-| second integrator phase margin | 55 deg or more | 88.5 to 89.9 deg | ff_hot | extracted OTA |
-| vcmi buffer phase margin | 55 deg or more | 88.4 to 88.9 deg | tt | schematic bias, extracted core |
-| vcmg follower phase margin | 55 deg or more | 89.9 to 91.0 deg | tt | schematic bias, extracted core |
-| vcmo follower phase margin | 55 deg or more (own row) | 88.9 to 89.6 deg | ff_hot | schematic bias, extracted core |
-| bias start-up from a 10 us ramp | 20 us or less | 6.9 to 10.6 us | ss_cold | schematic |
-| vcmo when reset ends, less its final value | +-5 mV (own row) | -2.7 to -1.7 mV | ss_cold | schematic |
-| vref 100 us ahead of vdd: current from vref while vdd is off | 1 uA or less (own row, tt and ff_hot) | 0.010 to 0.013 uA | tt | extracted core and test pairs |
-| vref 100 us ahead of vdd: vdd pulled up behind 10 ohm | 1 mV or less (own row, tt and ff_hot) | 0.0007 to 0.0008 mV | ff_hot | extracted core and test pairs |
+| o1 less vcmo at the loop bench's operating point | +-20 mV (own row) | -0.33 to 0.10 mV | ff_hot | extracted core |
+| first integrator settling, 0.05 %, 6 pF, slowest of four kinds of step | 0.9 us or less | 0.39 to 0.66 us | ss_hot | extracted leaves |
+| improved CDS, o1 change seen by the floating capacitor, one against two | 2 or more (own row, 3 in theory) | 2.96 to 3.07 | ss_cold | extracted leaves |
+| second integrator phase margin | 55 deg or more | 88.3 to 90.1 deg | ff_hot | extracted integ2 |
+| vcmi buffer phase margin | 55 deg or more | 88.3 to 88.8 deg | tt | extracted leaves |
+| vcmg follower phase margin | 55 deg or more | 89.9 to 91.0 deg | tt | extracted leaves |
+| vcmo follower phase margin | 55 deg or more (own row) | 88.7 to 89.4 deg | ff_hot | extracted leaves |
+| bias start-up from a 10 us ramp | 20 us or less | 10.3 to 11.8 us | ss_cold | extracted bias |
+| vcmo when reset ends, less its final value | +-5 mV (own row) | -2.8 to -1.8 mV | ss_hot | extracted bias |
+| vref 100 us ahead of vdd: current from vref while vdd is off | 1 uA or less (own row, tt and ff_hot) | 0.010 to 0.013 uA | tt | extracted leaves |
+| vref 100 us ahead of vdd: vdd pulled up behind 10 ohm | 1 mV or less (own row, tt and ff_hot) | 0.0007 to 0.0008 mV | ff_hot | extracted leaves |
+| vdd ramping over 1 ms under vref, reset high: current from vref | 1 uA or less (own row, tt and ff_hot) | 70.7 to 249 uA, missed (signoff/pending) | ff_hot | extracted leaves |
+| clock phase gaps | 10 ns or more | 22.5 to 56.5 ns | ff_hot | extracted clock generator |
 | equal pair's ratio less 0.5 | +-20 ppm (own row) | -0.064 to -0.048 ppm | ss_cold | extracted test pairs |
 | gain pair's ratio less 4.5/9.5 | +-20 ppm (own row) | 2.17 to 2.79 ppm | ff_hot | extracted test pairs |
-| ratio error after trim, 0.40 to 0.60, 65,536 cycles through sinc2 | +-0.1 %FS | -0.009 to 0.005 %FS | ss_hot | model |
-| ratio error after trim (stretch) | +-0.02 %FS | -0.009 to 0.005 %FS | ss_hot | model |
-| ratio error before trim (stretch) | +-0.3 %FS | 0.005 to 0.017 %FS | ss_cold | model |
-| offset of the equal pair that the model's trim removes | +-0.3 %FS (own row, tt) | 0.013 %FS | tt | model |
-| model less transistors, 256-cycle count | +-2 | 0 | all corners | model and extracted core |
-| model less transistors, drift at ratio 0.40 | +-0.02 %FS (own row) | -0.021 to -0.000 %FS, missed at ss_cold | ss_cold | model and extracted core |
-| model less transistors, drift at ratio 0.60 | +-0.02 %FS (own row) | -0.015 to 0.001 %FS | ss_cold | model and extracted core |
-| model less transistors, drift at ratio 0.50 | +-0.02 %FS (own row) | -0.005 to -0.000 %FS | ss_hot | model and extracted core |
-| model less transistors, drift of the equal test pair | +-0.02 %FS (own row) | 0.002 to 0.014 %FS | ss_hot | model and extracted core |
+| ratio error after trim, 0.40 to 0.60, 65,536 cycles through sinc2 | +-0.1 %FS | -0.009 to 0.004 %FS | ss_hot | model |
+| ratio error after trim (stretch) | +-0.02 %FS | -0.009 to 0.004 %FS | ss_hot | model |
+| ratio error before trim (stretch) | +-0.3 %FS | 0.007 to 0.017 %FS | tt | model |
+| offset of the equal pair that the model's trim removes | +-0.3 %FS (own row, tt) | 0.014 %FS | tt | model |
+| model less transistors, 256-cycle count | +-2 | 0 | all corners | model and extracted leaves |
+| model less transistors, drift at ratio 0.40 | +-0.02 %FS (own row) | -0.011 to -0.001 %FS | ss_cold | model and extracted leaves |
+| model less transistors, drift at ratio 0.60 | +-0.02 %FS (own row) | -0.002 to 0.005 %FS | ff_hot | model and extracted leaves |
+| model less transistors, drift at ratio 0.50 | +-0.02 %FS (own row) | -0.011 to 0.001 %FS | ss_cold | model and extracted leaves |
+| model less transistors, drift of the equal test pair | +-0.02 %FS (own row) | -0.0197 to -0.001 %FS | ss_cold | model and extracted leaves |
 | decimator bench failures, unknown outputs after reset | 0 | 0, 0 | | RTL (Verilator, Icarus) |
 | decimator setup slack (slow library), hold slack (fast library), 5 % derate | 0 ns or more | 19.385 ns, 0.166 ns | hold | routed layout (OpenROAD, sky130hd) |
 | decimator routing, DRC and antenna violations | 0 | 0 | | routed layout |
@@ -74,24 +78,26 @@ The whole runs and the model, per corner:
 
 | Corner | Count | Model count | Count, test mode | Supply current | Current from vref | Vo1 range | Trim (model) | Ratio error after trim (model) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 115 | 115 | 128 | 311.8 uA | 9.0 uA | 0.61 to 1.20 V | 0.013 %FS | 0.003 %FS |
-| ss_cold | 115 | 115 | 128 | 207.1 uA | 8.9 uA | 0.54 to 1.06 V | 0.012 %FS | 0.005 %FS |
-| ss_hot | 115 | 115 | 128 | 315.9 uA | 8.9 uA | 0.55 to 1.08 V | 0.012 %FS | -0.009 %FS |
-| ff_hot | 115 | 115 | 128 | 499.4 uA | 9.0 uA | 0.65 to 1.33 V | 0.016 %FS | -0.008 %FS |
+| tt | 115 | 115 | 127 | 314.1 uA | 9.0 uA | 0.62 to 1.19 V | 0.014 %FS | 0.004 %FS |
+| ss_cold | 115 | 115 | 127 | 217.6 uA | 8.9 uA | 0.55 to 1.07 V | 0.014 %FS | -0.005 %FS |
+| ss_hot | 115 | 115 | 128 | 313.1 uA | 8.9 uA | 0.54 to 1.09 V | 0.014 %FS | -0.009 %FS |
+| ff_hot | 115 | 115 | 128 | 485.7 uA | 9.0 uA | 0.65 to 1.32 V | 0.018 %FS | -0.008 %FS |
 
 The model reads its trim from the equal pair at 1.8 V and 27 C of each process corner and applies it at the
 corner's own supply and temperature, and pattern_tester does the same on the transistors: it reads the equal pair
 in integ1_charge at the tester's conditions and three periodic patterns at the corner (0.40 on 6:4 pF, 0.60 on
-4:6 pF and 0.50 on 4:4 pF with decisions 1, 0, 0, 1, each with 10 pF of cable). At ss the patterns read about
-0.025 % above the test pair already at 27 C, which is why the stretch of +-0.02 %FS is missed there. The kit's
-MIM mismatch gives the equal pair's ratio a 3 sigma spread of 0.010 %FS, which the trim carries into every
-reading. The model's pattern checks are listed in signoff/pending where they miss, with what was tried
-(doc/design_notes.rst, Model).
+4:6 pF and 0.50 on 4:4 pF with decisions 1, 0, 0, 1, each with 10 pF of cable). With every leaf drawn the
+stretch of +-0.02 %FS is met at every corner. The kit gives every corner the same junction leakage, so the
+leakage balance of the summing nodes is also run with its junctions scaled (the skew row above), which the
+stretch does not survive. The kit's MIM mismatch gives the equal pair's ratio a 3 sigma spread of 0.010 %FS,
+which the trim carries into every reading.
 
 The bias buffers vcmi, vcmg and vcmo, and each of the three loops is broken at the bias's own loop pins in
 refs_loop. With vref 100 us ahead of vdd (vref_first), the drive pull-ups and the test pairs' gates, whose wells
-sit on vref, draw nanoamperes from vref and leave vdd at its source's level. The clock generator's own rows are met
-at every corner.
+sit on vref, draw nanoamperes from vref and leave vdd at its source's level. While vdd ramps slowly under vref
+with reset high (a brown-out), 71 uA (tt) to 249 uA (ff_hot) still flow from vref through the test pairs'
+transmission gates into their park devices (signoff/pending). The clock generator's own rows are met at every
+corner.
 
 Every leaf of the IP is drawn. Each passes DRC in KLayout and Magic and LVS in netgen in its own configuration,
 with its one row and a planted layout fault that a check catches (SIGNOFF PASS each):
@@ -100,11 +106,11 @@ with its one row and a planted layout fault that a check catches (SIGNOFF PASS e
 |---|---|---|---|---|
 | integ1, the first integrator with the OTA as a subcell | 188.6 by 170.7 | 32,188 | Cf1 of 18 units, hold capacitors of two units each | o1_rest on the extraction |
 | ota_ab | 85.0 by 37.6 | 3,196 | input pair and first-stage mirror in abba order with dummies, bias mirror units interleaved | ota2_pm on the extraction |
-| testcaps, the test pairs | 433.9 by 73.2 | 31,759 | both pairs common-centroid in two dimensions as mirror halves inside a ring of dummies | pair ratios (equal pair -0.063 to -0.048 ppm off 0.5, gain pair 2.17 to 2.79 ppm off 4.5/9.5) |
-| integ2, with its OTA as a subcell | 111.4 by 85.8 | 9,555 | Ca and Cb from one 0.5 pF unit | ota2_pm_drawn |
-| comparator | 20.7 by 20.8 | 431 | input pair common-centroid with dummies, latch mirror-symmetric with equal output loads | comparator_decide at +-2 mV |
-| clockgen | 106.9 by 58.8 | 6,287 | gates in rows, the two delay chains alike | clock_gap12_drawn, clock_gap21_drawn |
-| bias | 429.4 by 611.8 | 262,698 | beta-multiplier devices and mirrors common-centroid, each divider one serpentine with dummies | bias_startup |
+| testcaps, the test pairs | 433.9 by 73.2 | 31,759 | both pairs common-centroid in two dimensions as mirror halves inside a ring of dummies | pair ratios (equal pair -0.064 to -0.048 ppm off 0.5, gain pair 2.17 to 2.79 ppm off 4.5/9.5) |
+| integ2, with its OTA as a subcell | 111.4 by 85.8 | 9,555 | Ca and Cb from one 0.5 pF unit | ota2_pm_drawn (87.8 to 89.4 deg) |
+| comparator | 20.7 by 20.8 | 431 | input pair common-centroid with dummies, latch mirror-symmetric with equal output loads | comparator_decide at +-2 mV (no wrong decision) |
+| clockgen | 106.9 by 58.8 | 6,287 | gates in rows, the two delay chains alike | clock_gap12_drawn, clock_gap21_drawn (22.5 to 56.5 ns) |
+| bias | 429.4 by 611.8 | 262,698 | beta-multiplier devices and mirrors common-centroid, each divider one serpentine with dummies | bias_startup (10.3 to 11.7 us) |
 
 The areas are each cell's area_um2 from its `signoff run`. The bias is mostly decoupling: 250 pF on vcmg, 96 pF
 on vcmo, 20 pF each on vcmi and its divider tap and 10 pF on the vcmo tap, as MIM units of 40 um or less over
