@@ -541,7 +541,9 @@ of each, and the other jobs at their earlier figure. The column "now" is the wal
 clean-clone ``bash .ci/run`` of commit bcfe911, where eight simulations shared 8 cores, so it bounds the core time
 from above. That run took 28.8 minutes and 165.6 core-minutes by the clock of ``.ci/run``. The budget is 150
 core-minutes, so runtime stays on signoff/pending; on two cores, at about half the core-minutes plus three
-minutes, it would take about 86 minutes against 90.
+minutes, it would take about 86 minutes against 90. A second clean clone of commit 450e940, which changed only
+documents, gave the same figures in 29.6 minutes and 173.6 core-minutes, about 90 minutes on two cores, so the
+two-core figure sits at its budget.
 
 .. list-table::
    :header-rows: 1
@@ -622,7 +624,7 @@ minutes, it would take about 86 minutes against 90.
      -
      - 154.6 by ``time`` (clean-clone CI of 3006158)
      - 180
-     - 165.6 by ``time`` (clean-clone CI of bcfe911)
+     - 165.6 by ``time`` (clean-clone CI of bcfe911), 173.6 (450e940)
 
 The supply current of the whole runs at each corner, with the leaves as schematics with estimated wire loads
 (CI of commit 3006158) and with every leaf drawn and extracted (CI of commit bcfe911), in uA:
