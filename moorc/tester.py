@@ -13,7 +13,9 @@ FULL_SCALE = 512 * 512
 CLOCK_HZ = 500e3
 WINDOW = 512
 BLANKED_WINDOWS = 2
-CONVERSION_CYCLES = 65536
+CONVERSION_WINDOWS = 128
+# the decimator leaves reset on the second rising clk edge after rst_n rises
+RESET_EDGES = 2
 COUNT_CYCLES = 256
 GAIN_PAIR_PF = (5.0, 4.5)
 TESTER_VDD, TESTER_TEMP = 1.8, 27
@@ -95,12 +97,13 @@ def netlist_of(folder):
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         return None
-    extracted = set(re.findall(r"(?m)^\* (\w+), extracted\b", cells.read_text(errors="replace")))
-    if "integ1" in extracted:
-        return "extracted core"
-    if "ota_ab" in extracted:
-        return "schematic with extracted OTA"
-    return "schematic"
+    text = cells.read_text(errors="replace")
+    extracted = sorted(set(re.findall(r"(?m)^\* (\w+), extracted\b", text)))
+    schematic = sorted(set(re.findall(r"(?m)^\* (\w+)\s*$", text)) - set(extracted))
+    if not extracted:
+        return "schematic"
+    named = "leaves" if len(extracted) > 2 else " and ".join(extracted)
+    return f"extracted {named}" + (f", schematic {' and '.join(schematic)}" if schematic else "")
 
 
 def read_report(path):
@@ -236,7 +239,9 @@ def procedure(spec, config, command, corner="tt"):
     trim_counts, trim_pct = offset_trim(word_equal)
     ideal_gain, gain_error, gain_error_pct = gain_check(word_gain, trim_counts)
     c1, c2 = GAIN_PAIR_PF
-    read_windows = CONVERSION_CYCLES // WINDOW - BLANKED_WINDOWS
+    read_windows = CONVERSION_WINDOWS - BLANKED_WINDOWS
+    blanked_end = RESET_EDGES + BLANKED_WINDOWS * WINDOW
+    conversion_end = RESET_EDGES + CONVERSION_WINDOWS * WINDOW
     where = f"{corner} ({TESTER_VDD:g} V, {TESTER_TEMP:g} C)"
     model = f"model at {corner}"
 
@@ -271,20 +276,24 @@ def procedure(spec, config, command, corner="tt"):
         f"decimator are asserted together for at least 10 clock cycles and released while clk is low, in phase 2, "
         f"as the benches do. The decimator keeps valid low for the first {BLANKED_WINDOWS} windows of {WINDOW} cycles after "
         "reset, and again after any change of TEST or TSEL, because such a window mixes two ratios. Its words are "
-        f"read once a window while valid is high. A full conversion is the first {CONVERSION_CYCLES:,} cycles after "
-        f"reset ({CONVERSION_CYCLES / CLOCK_HZ * 1e3:.1f} ms), of which {read_windows} windows give words.",
+        f"read once a window while valid is high. Cycles are counted from the release of reset, cycle 1 being the first "
+        f"rising clk edge after it. The decimator leaves reset on cycle {RESET_EDGES}, so its word boundaries fall on "
+        f"cycles {RESET_EDGES + WINDOW:,}, {RESET_EDGES + 2 * WINDOW:,}, {RESET_EDGES + 3 * WINDOW:,} and so on, and "
+        f"the first valid word comes on cycle {blanked_end + WINDOW:,}. A full conversion is the first "
+        f"{conversion_end:,} cycles after reset ({conversion_end / CLOCK_HZ * 1e3:.1f} ms), of which {read_windows} "
+        "windows give words.",
         "",
         "| Step | TEST | TSEL | Reset | Cycles after reset | Action |",
         "|---|---|---|---|---|---|",
         "| 1 | 1 | 0 | asserted | | select the equal pair |",
         f"| 2 | 1 | 0 | released | 1 to {COUNT_CYCLES} | count the ones of y |",
-        f"| 3 | 1 | 0 | released | 1 to {BLANKED_WINDOWS * WINDOW:,} | discard {BLANKED_WINDOWS} words (valid low) |",
-        f"| 4 | 1 | 0 | released | {BLANKED_WINDOWS * WINDOW + 1:,} to {CONVERSION_CYCLES:,} | read {read_windows} words "
+        f"| 3 | 1 | 0 | released | 1 to {blanked_end:,} | discard {BLANKED_WINDOWS} words (valid low) |",
+        f"| 4 | 1 | 0 | released | {blanked_end + 1:,} to {conversion_end:,} | read {read_windows} words "
         "and average them (W_equal) |",
         "| 5 | 1 | 1 | asserted | | select the gain pair |",
         f"| 6 | 1 | 1 | released | 1 to {COUNT_CYCLES} | count the ones of y |",
-        f"| 7 | 1 | 1 | released | 1 to {BLANKED_WINDOWS * WINDOW:,} | discard {BLANKED_WINDOWS} words (valid low) |",
-        f"| 8 | 1 | 1 | released | {BLANKED_WINDOWS * WINDOW + 1:,} to {CONVERSION_CYCLES:,} | read {read_windows} words "
+        f"| 7 | 1 | 1 | released | 1 to {blanked_end:,} | discard {BLANKED_WINDOWS} words (valid low) |",
+        f"| 8 | 1 | 1 | released | {blanked_end + 1:,} to {conversion_end:,} | read {read_windows} words "
         "and average them (W_gain) |",
         "| 9 | 0 | 0 | asserted | | return to the sensor; the first two windows after this reset are blanked |",
         "",

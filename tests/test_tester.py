@@ -91,7 +91,8 @@ def test_limit_counts():
 def test_procedure_of_known_run():
     text = tester.procedure(RUN, "signoff/moorc.toml", COMMAND)
     assert "`make testmode`" in text and COMMAND in text
-    assert "| 129 | testmode at tt (1.8 V, 27 C), transistors, extracted core |" in text
+    assert "| 129 | testmode at tt (1.8 V, 27 C), transistors, extracted integ1, schematic bias |" in text
+    assert "| 4 | 1 | 0 | released | 1,027 to 65,538 | read 126 words" in text
     assert "262.0 counts (0.09995 %FS)" in text
     assert "-5.5 counts (-0.002088 %FS)" in text
     assert "-786 to 786 counts" in text and "-262 to 262 counts" in text

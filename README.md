@@ -25,7 +25,7 @@ bcfe911 (28.8 minutes and 165.6 core-minutes on 8 cores, against a budget of 150
 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C). Every leaf (both
 integrators with their OTAs, the test pairs, the comparator, the clock generator and the bias) is simulated from
 its extraction, and the top level that joins them is a netlist with estimated wire loads on its routes. The worst
-corner is named. doc/datasheet.md still reads the sign-off of commit 3e980e1.
+corner is named.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
