@@ -99,7 +99,9 @@ def netlist_of(folder):
         return None
     text = cells.read_text(errors="replace")
     extracted = sorted(set(re.findall(r"(?m)^\* (\w+), extracted\b", text)))
-    schematic = sorted(set(re.findall(r"(?m)^\* (\w+)\s*$", text)) - set(extracted))
+    # the kit's standard cells are the benches' loads, not leaves of the design
+    schematic = sorted(name for name in set(re.findall(r"(?m)^\* (\w+)\s*$", text)) - set(extracted)
+                       if not name.startswith("sky130_fd_sc_"))
     if not extracted:
         return "schematic"
     named = "leaves" if len(extracted) > 2 else " and ".join(extracted)
