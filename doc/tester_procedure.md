@@ -17,18 +17,18 @@ The test-mode benches run with the sensor and 10 pF of cable on each of s1, s2 a
 
 ## Sequence
 
-TEST and TSEL are set before reset and held through each reading. RST of the modulator and rst_n of the decimator are asserted together for at least 10 clock cycles and released while clk is low, in phase 2, as the benches do. The decimator keeps valid low for the first 2 windows of 512 cycles after reset, and again after any change of TEST or TSEL, because such a window mixes two ratios. Its words are read once a window while valid is high. A full conversion is the first 65,536 cycles after reset (131.1 ms), of which 126 windows give words.
+TEST and TSEL are set before reset and held through each reading. RST of the modulator and rst_n of the decimator are asserted together for at least 10 clock cycles and released while clk is low, in phase 2, as the benches do. The decimator keeps valid low for the first 2 windows of 512 cycles after reset, and again after any change of TEST or TSEL, because such a window mixes two ratios. Its words are read once a window while valid is high. Cycles are counted from the release of reset, cycle 1 being the first rising clk edge after it. The decimator leaves reset on cycle 2, so its word boundaries fall on cycles 514, 1,026, 1,538 and so on, and the first valid word comes on cycle 1,538. A full conversion is the first 65,538 cycles after reset (131.1 ms), of which 126 windows give words.
 
 | Step | TEST | TSEL | Reset | Cycles after reset | Action |
 |---|---|---|---|---|---|
 | 1 | 1 | 0 | asserted | | select the equal pair |
 | 2 | 1 | 0 | released | 1 to 256 | count the ones of y |
-| 3 | 1 | 0 | released | 1 to 1,024 | discard 2 words (valid low) |
-| 4 | 1 | 0 | released | 1,025 to 65,536 | read 126 words and average them (W_equal) |
+| 3 | 1 | 0 | released | 1 to 1,026 | discard 2 words (valid low) |
+| 4 | 1 | 0 | released | 1,027 to 65,538 | read 126 words and average them (W_equal) |
 | 5 | 1 | 1 | asserted | | select the gain pair |
 | 6 | 1 | 1 | released | 1 to 256 | count the ones of y |
-| 7 | 1 | 1 | released | 1 to 1,024 | discard 2 words (valid low) |
-| 8 | 1 | 1 | released | 1,025 to 65,536 | read 126 words and average them (W_gain) |
+| 7 | 1 | 1 | released | 1 to 1,026 | discard 2 words (valid low) |
+| 8 | 1 | 1 | released | 1,027 to 65,538 | read 126 words and average them (W_gain) |
 | 9 | 0 | 0 | asserted | | return to the sensor; the first two windows after this reset are blanked |
 
 ## Trim and gain check
@@ -41,7 +41,7 @@ and it is stored with the part and subtracted from every word read from the sens
 
     W_gain - trim  with  262,144 x 4.5 / 9.5 = 124,173.5 counts.
 
-The trim carries the mismatch of the equal pair into every reading. The model gives it as 0.009971 % of full scale (3 sigma, model at tt).
+The trim carries the mismatch of the equal pair into every reading. The model gives it as 0.009912 % of full scale (3 sigma, model at tt).
 
 ## Readings and limits
 
@@ -49,14 +49,14 @@ A part is rejected when any reading falls outside its accepted range.
 
 | Reading | Ideal | Accepted | Simulated | Simulated by |
 |---|---|---|---|---|
-| Ones of y in 256 cycles, equal pair | 128 | 125 to 131 | 128 | testmode at tt (1.8 V, 27 C), transistors, extracted core |
-| Ones of y in 256 cycles, gain pair | 121.3 | 118.3 to 124.3 | 122 | testmode_gain at tt (1.8 V, 27 C), transistors, extracted core |
-| W_equal | 131,072 | | 131,115 | model at tt |
-| Offset trim | 0 | -786 to 786 counts (+-0.3 %FS) | 43.0 counts (0.0164 %FS) | model at tt |
-| W_gain | 124,173.5 + trim | | 124,218 | model at tt |
-| W_gain - trim - 124,173.5 | 0 | -262 to 262 counts (+-0.1 %FS) | 1.5 counts (0.0005822 %FS) | model at tt |
-| Supply current (vdd), equal pair | | at most 500 uA | 302 uA | testmode at tt (1.8 V, 27 C), transistors, extracted core |
-| Supply current (vdd), gain pair | | at most 500 uA | 302 uA | testmode_gain at tt (1.8 V, 27 C), transistors, extracted core |
+| Ones of y in 256 cycles, equal pair | 128 | 125 to 131 | 127 | testmode at tt (1.8 V, 27 C), transistors, extracted leaves |
+| Ones of y in 256 cycles, gain pair | 121.3 | 118.3 to 124.3 | 121 | testmode_gain at tt (1.8 V, 27 C), transistors, extracted leaves |
+| W_equal | 131,072 | | 131,108 | model at tt |
+| Offset trim | 0 | -786 to 786 counts (+-0.3 %FS) | 36.0 counts (0.01373 %FS) | model at tt |
+| W_gain | 124,173.5 + trim | | 124,212 | model at tt |
+| W_gain - trim - 124,173.5 | 0 | -262 to 262 counts (+-0.1 %FS) | 2.5 counts (0.0009637 %FS) | model at tt |
+| Supply current (vdd), equal pair | | at most 500 uA | 314.3 uA | testmode at tt (1.8 V, 27 C), transistors, extracted leaves |
+| Supply current (vdd), gain pair | | at most 500 uA | 314.4 uA | testmode_gain at tt (1.8 V, 27 C), transistors, extracted leaves |
 
 Each accepted range comes from a row that the sign-off holds:
 
