@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .model import CYCLES as MODEL_CYCLES
 from .tester import (CLOCK_HZ, FULL_SCALE, GAIN_PAIR_PF, TESTER_TEMP, TESTER_VDD, ReadError, gain_check, limits,
                      netlist_of, number, offset_trim, read_config, read_figures, read_report, read_values, run_folder,
                      word)
@@ -562,8 +563,8 @@ def datasheet(folder, config, doc, command, root="."):
     text += ["", (f"The counts are from transistors ({counted})" if counted != "not run" else
                   "The test-mode benches did not run, so there are no counts") +
              f", and the gain pair is run at {', '.join(gain_corners)} alone. "
-             "The words are the model's, the mean of the valid words in the first 65,536 cycles after reset through the "
-             "sinc2 decimator, read at "
+             f"The words are the model's, the mean of the valid words in the first {MODEL_CYCLES:,} cycles after reset "
+             "through the sinc2 decimator, read at "
              f"{TESTER_VDD:g} V and {TESTER_TEMP:g} C with the process of each corner.", ""]
 
     text += ["## Model", "",

@@ -287,16 +287,13 @@ def procedure(spec, config, command, corner="tt"):
         "",
         "| Step | TEST | TSEL | Reset | Cycles after reset | Action |",
         "|---|---|---|---|---|---|",
-        "| 1 | 1 | 0 | asserted | | select the equal pair |",
-        f"| 2 | 1 | 0 | released | 1 to {COUNT_CYCLES} | count the ones of y |",
-        f"| 3 | 1 | 0 | released | 1 to {blanked_end:,} | discard {BLANKED_WINDOWS} words (valid low) |",
-        f"| 4 | 1 | 0 | released | {blanked_end + 1:,} to {conversion_end:,} | read {read_windows} words "
-        "and average them (W_equal) |",
-        "| 5 | 1 | 1 | asserted | | select the gain pair |",
-        f"| 6 | 1 | 1 | released | 1 to {COUNT_CYCLES} | count the ones of y |",
-        f"| 7 | 1 | 1 | released | 1 to {blanked_end:,} | discard {BLANKED_WINDOWS} words (valid low) |",
-        f"| 8 | 1 | 1 | released | {blanked_end + 1:,} to {conversion_end:,} | read {read_windows} words "
-        "and average them (W_gain) |",
+        *[row for tsel, pair, average in ((0, "equal", "W_equal"), (1, "gain", "W_gain")) for row in (
+            f"| {4 * tsel + 1} | 1 | {tsel} | asserted | | select the {pair} pair |",
+            f"| {4 * tsel + 2} | 1 | {tsel} | released | 1 to {COUNT_CYCLES} | count the ones of y |",
+            f"| {4 * tsel + 3} | 1 | {tsel} | released | 1 to {blanked_end:,} | discard {BLANKED_WINDOWS} words "
+            "(valid low) |",
+            f"| {4 * tsel + 4} | 1 | {tsel} | released | {blanked_end + 1:,} to {conversion_end:,} | read "
+            f"{read_windows} words and average them ({average}) |")],
         "| 9 | 0 | 0 | asserted | | return to the sensor; the first two windows after this reset are blanked |",
         "",
         "## Trim and gain check",
