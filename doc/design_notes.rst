@@ -543,7 +543,13 @@ from above. That run took 28.8 minutes and 165.6 core-minutes by the clock of ``
 core-minutes, so runtime stays on signoff/pending; on two cores, at about half the core-minutes plus three
 minutes, it would take about 86 minutes against 90. A second clean clone of commit 450e940, which changed only
 documents, gave the same figures in 29.6 minutes and 173.6 core-minutes, about 90 minutes on two cores, so the
-two-core figure sits at its budget.
+two-core figure sits at its budget. The column "22349c0" is the same measure for the clean-clone CI of commit
+22349c0, from the birth of each run folder to its last file. Only documents and their generators have changed
+since bcfe911, so the sign-off's inputs are the same. That run took 36.5 minutes and 220.7 core-minutes by the
+clock of ``.ci/run`` (about 113 minutes on two cores), and the clean-clone CI of 0c2b832 a few hours earlier took
+33.4 minutes and 206.1 core-minutes. Every bench of over a minute took 1.1 to 1.6 times its time in bcfe911 with
+the same decks, which points to the machine's speed on that day rather than to the tree. Either way runtime is
+further over its budget.
 
 .. list-table::
    :header-rows: 1
@@ -553,44 +559,53 @@ two-core figure sits at its budget.
      - Before
      - Priced
      - Now
+     - 22349c0
    * - modulator (with the characterisation for count_model), testmode, testmode_gain
      - 9 (testmode_gain at tt)
      - 87 (44 modulator, 36 testmode, 7 testmode_gain)
      - 111
      - 76.2 (37.8, 30.4, 8.0)
+     - 105.9 (53.5, 42.3, 10.1)
    * - integ1_charge (20 mismatch samples at tt)
      - 20
      - 16
      - 16
      - 14.5
+     - 20.5
    * - integ1_trim
      - 4
      - 8
      - 8
      - 9.1
+     - 12.4
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
      - 9
      - 9
      - 9.5
+     - 12.3
    * - ota1_loop, ota2_loop, refs_loop, bias_startup
      - 16
      - 0.6
      - 0.6
+     - 0.7
      - 0.7
    * - vref_first (three cases, tt and ff_hot)
      - 2
      - 3.3
      - 5 (the brown-out case added)
      - 4.3 (23.4 in the CI of commit 8801d0b, with the park change that was not kept)
+     - 6.9
    * - model (characterisation at the corner and at the tester's conditions, with the leakage deck, grid)
      - 4
      - 13
      - 15
      - 13.1
+     - 18.5
    * - model_check (removed: its check is read from pattern_tester's run)
      - 4
      - 17
+     - 0
      - 0
      - 0
    * - pattern_tester (integ1_charge at the tester's conditions, integ1_pattern at the corner, the model's check)
@@ -598,19 +613,23 @@ two-core figure sits at its budget.
      - 11
      - 16
      - 23.1
+     - 26.1
    * - planted faults of signoff/moorc.toml (the start-up fault now rebuilds the cells with make core, the
        test-pair fault runs the model at tt, the logic fault)
      - 3
      - about 3
      - 4
      - 3.9 (233 s of wall time)
+     - 3.5 (210 s of wall time)
    * - logic_bench, logic_flow
      - 2
      - 3
      - 3
      - 2.7
+     - 3.7
    * - pytest, make core, and signoff/ota_ab.toml, integ1.toml, testcaps.toml with their layout faults
      -
+     - under 3
      - under 3
      - under 3
      - under 3
@@ -620,11 +639,13 @@ two-core figure sits at its budget.
      -
      - 7 (0.2, 1.4, 3.8 and 1.7 core-minutes alone)
      - under 3 of wall time
+     - under 3 of wall time
    * - total
      -
      - 154.6 by ``time`` (clean-clone CI of 3006158)
      - 180
      - 165.6 by ``time`` (clean-clone CI of bcfe911), 173.6 (450e940)
+     - 220.7 by ``time`` (206.1 in the clean-clone CI of 0c2b832)
 
 The supply current of the whole runs at each corner, with the leaves as schematics with estimated wire loads
 (CI of commit 3006158) and with every leaf drawn and extracted (CI of commit bcfe911), in uA:
