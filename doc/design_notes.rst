@@ -213,6 +213,10 @@ Layout
   leakage into g at the hot corners held its 1 pF meter near -261 V (the equal pair read exactly 0 at ss_hot).
   The bench meters on 1 nF and reads the levels from a 1 ns grid. A 1 fF capacitor from d1 to g then moved the
   equal pair by -49 ppm, as expected. Bench testcaps_ratio at tt and ss_hot.
+* Clock generator: the canvas cuts every shape at the outline, so a tap drawn on the outline keeps no implant
+  beyond that edge, against the kit's 0.125 um (n/psdm.5a and 5b). The sign-off's DRC passes an implant edge that
+  lies on its tap's edge. The bottom row stands 0.125 um above the outline, and the implant check finds nothing
+  in any drawn cell. ``python3 -m moorc.implants build/layout/*.gds``.
 
 First integrator benches
 ------------------------
@@ -640,6 +644,13 @@ further over its budget.
      - 7 (0.2, 1.4, 3.8 and 1.7 core-minutes alone)
      - under 3 of wall time
      - under 3 of wall time
+   * - implant check of the seven drawn cells in pytest, which draws each, and the implant fault of clockgen.toml
+       (new)
+     - 8
+     -
+     - 0.1 (3 s for the pytest file, 2 s for the fault, each timed alone)
+     -
+     -
    * - total
      -
      - 154.6 by ``time`` (clean-clone CI of 3006158)

@@ -3,6 +3,9 @@ from draw import Canvas, Mos, snap, write
 PITCH = 0.6
 WIDEST = {"n": 1.0, "p": 2.5}
 EDGE = 3.0
+# the bottom row stands above the outline by the tap implant's enclosure of its tap, 0.125 um, since the canvas
+# cuts every shape at the outline
+FLOOR = 0.125
 
 # Every gate input and output crosses its row's channel on met1, so each net joins its pins with a met2 track
 # of its own. Nets that leave a row rise on met3.
@@ -315,7 +318,7 @@ def drivers(row):
 
 def build(layout):
     c = Canvas(layout, "clockgen")
-    bottom = GateRow(c, 0, BOTTOM, 2.0)
+    bottom = GateRow(c, FLOOR, BOTTOM, 2.0)
     timing(bottom)
     middle = GateRow(c, bottom.top + 0.6, MIDDLE, 1.5)
     registers(middle)

@@ -109,7 +109,7 @@ with its one row and a planted layout fault that a check catches (SIGNOFF PASS e
 | testcaps, the test pairs | 433.9 by 73.2 | 31,759 | both pairs common-centroid in two dimensions as mirror halves inside a ring of dummies | pair ratios (equal pair -0.064 to -0.048 ppm off 0.5, gain pair 2.17 to 2.79 ppm off 4.5/9.5) |
 | integ2, with its OTA as a subcell | 111.4 by 85.8 | 9,555 | Ca and Cb from one 0.5 pF unit | ota2_pm_drawn (87.8 to 89.4 deg) |
 | comparator | 20.7 by 20.8 | 431 | input pair common-centroid with dummies, latch mirror-symmetric with equal output loads | comparator_decide at +-2 mV (no wrong decision) |
-| clockgen | 106.9 by 58.8 | 6,287 | gates in rows, the two delay chains alike | clock_gap12_drawn, clock_gap21_drawn (22.5 to 56.5 ns) |
+| clockgen | 106.9 by 59.0 | 6,301 | gates in rows, the two delay chains alike | clock_gap12_drawn, clock_gap21_drawn (22.5 to 56.5 ns) |
 | bias | 429.4 by 611.8 | 262,698 | beta-multiplier devices and mirrors common-centroid, each divider one serpentine with dummies | bias_startup (10.3 to 11.7 us) |
 
 The areas are each cell's area_um2 from its `signoff run`. The bias is mostly decoupling: 250 pF on vcmg, 96 pF
@@ -165,6 +165,11 @@ integrator on its extraction, the pair ratios of the test pairs, the comparator'
 generator's phase gaps, and the start-up of the bias. In signoff/moorc.toml every drawn cell carries its layout,
 so every bench there simulates the extractions, and the top level moorc is a netlist that the decks include.
 
+The sign-off's DRC passes an implant whose edge lies on the edge of its diffusion or tap. The kit asks for
+0.125 um of n or p implant round every diffusion and tap (n/psdm.5a and 5b), so `python3 -m moorc.implants`
+checks that on each drawn cell in pytest, and signoff/clockgen.toml plants a clock generator whose tap implant
+stops on its tap's edge, which the sign-off's DRC passes and this check catches.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -175,7 +180,7 @@ so every bench there simulates the extractions, and the top level moorc is a net
 | `model/` | the real-number model of the loop (`moorc_model.sv`) and its top with the decimator (`model_top.sv`) |
 | `rtl/`, `verif/` | the sinc2 decimator, its self-checking bench around the model and its reset test |
 | `flow/` | the OpenROAD flow script of the decimator, its configuration, constraints and timing script |
-| `moorc/` | Python measurements (count, currents, Vo1 range, decision errors, ratio error, trim, model parameters), the bench commands of the modulator, the model and the decimator, the generators of the tester procedure and the datasheet, and the finger merge of extracted netlists |
+| `moorc/` | Python measurements (count, currents, Vo1 range, decision errors, ratio error, trim, model parameters), the bench commands of the modulator, the model and the decimator, the generators of the tester procedure and the datasheet, the finger merge of extracted netlists, and the implant check of the drawn cells |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | `moorc.toml`, one configuration a drawn cell (`ota_ab.toml`, `integ1.toml`, `integ2.toml`, `testcaps.toml`, `comparator.toml`, `clockgen.toml`, `bias.toml`), the copies of the locked limits, and the pending list |
 | `doc/` | datasheet, tester procedure, model description, design review, design notes with the CI cost table, crossings, plots and the layout pictures |
