@@ -67,53 +67,53 @@ Each row is a limit of the specification or of the design, judged by the sign-of
 | Phase margin of the vcmo buffer's loop, loaded by its decoupling, the second integrator's input switches and the comparator | at least 55 | deg | 88.9 | 89.43 | 89.24 | 88.71 | extracted leaves | met |
 | Largest current from vref while vdd is held at 0 V, from 10 us after vref's ramp until vdd rises | at most 1 | uA | 0.01283 | n/a | n/a | 0.009746 | extracted leaves | met |
 | Highest vdd while vref is up and the vdd source is at 0 V behind 10 ohm | at most 1 | mV | 0.0007138 | n/a | n/a | 0.0008458 | extracted leaves | met |
-| Supply current over the last five cycles of reset once vdd is up, less that after a common ramp | -5 to 5 | % | -0.00032 | n/a | n/a | -0.001238 | model and extracted leaves | met |
-| Largest current from vref while vdd rises from 0 to 1.62 V over 1 ms, clock stopped and reset high; a path through the switches that vref's well holds half on would draw a static current from the reference for as long as the supply sags | at most 1 | uA | 70.7 | n/a | n/a | 249.1 | extracted leaves | not met (open) |
+| Supply current over the last five cycles of reset once vdd is up, less that after a common ramp | -5 to 5 | % | -0.00032 | n/a | n/a | 0.001238 | model and extracted leaves | met |
+| Largest current from vref while vdd rises from 0 to 1.62 V over 1 ms, clock stopped and reset high; a path through the switches that vref's well holds half on would draw a static current from the reference for as long as the supply sags | at most 1 | uA | 70.69 | n/a | n/a | 249.1 | extracted leaves | not met (open) |
 | Vcmo when reset ends once vdd is up, less its level after a common ramp | -5 to 5 | mV | 0 | n/a | n/a | 0 | extracted leaves | met |
 | 256-cycle count in test mode with the gain pair (c1 5 pF, c2 4.5 pF), 121.3 +-3 | 118.3 to 124.3 | ones | 121 | n/a | n/a | n/a | extracted leaves | met |
-| Phase 2 falling to phase 1 rising | at least 10 | ns | 34.83 | 53.57 | 56.47 | 27.61 | extracted clockgen | met |
+| Phase 2 falling to phase 1 rising | at least 10 | ns | 34.82 | 53.57 | 56.47 | 27.61 | extracted clockgen | met |
 | Phase 1 falling to phase 2 rising | at least 10 | ns | 27.86 | 40.82 | 43.8 | 22.53 | extracted clockgen | met |
-| Early phase 1 falls ahead of phase 1 | at least 1.5 | ns | 5.69 | 8.615 | 9.391 | 4.452 | extracted clockgen | met |
-| Early phase 2 falls ahead of phase 2 | at least 1.5 | ns | 5.844 | 8.799 | 9.649 | 4.585 | extracted clockgen | met |
-| Comparator strobe after phase 2 has fallen | at least 1 | ns | 8.098 | 14.42 | 13.33 | 5.718 | extracted clockgen | met |
-| Decision registers clocked before phase 1 rises | at least 1 | ns | 7.304 | 10.79 | 11.91 | 5.903 | extracted clockgen | met |
+| Early phase 1 falls ahead of phase 1 | at least 1.5 | ns | 5.696 | 8.613 | 9.39 | 4.448 | extracted clockgen | met |
+| Early phase 2 falls ahead of phase 2 | at least 1.5 | ns | 5.829 | 8.801 | 9.651 | 4.585 | extracted clockgen | met |
+| Comparator strobe after phase 2 has fallen | at least 1 | ns | 8.093 | 14.41 | 13.33 | 5.719 | extracted clockgen | met |
+| Decision registers clocked before phase 1 rises | at least 1 | ns | 7.304 | 10.8 | 11.9 | 5.905 | extracted clockgen | met |
 | y and q disagree in the middle of phase 1 over eight cycles | at most 0 | errors | 0 | 0 | 0 | 0 | extracted clockgen | met |
 | y[n-1] is not the decision of the cycle before | at most 0 | errors | 0 | 0 | 0 | 0 | extracted clockgen | met |
 | Decisions not cleared during reset, or reset not released | at most 0 | errors | 0 | 0 | 0 | 0 | extracted clockgen | met |
 | Change of o1 since the floating hold capacitor sampled, one capacitor over two, pattern 1, 0, 1 on a 6:4 pF pair (3 in theory) | at least 2 | x | 3.017 | 2.961 | 2.985 | 3.073 | extracted leaves | met |
-| Charge error with the sensor and its cable less that with the equal test pair, which a test-mode trim leaves | -0.1 to 0.1 | % | 5.7461e-06 | 0.001795 | 0.0002641 | -0.009135 | extracted leaves | met |
-| Model less transistors: untrimmed drift per cycle of integ1_pattern at ratio 0.40 | -0.02 to 0.02 | %FS | -0.006466 | -0.01133 | -0.009303 | -0.00119 | model and extracted leaves | met |
-| Model less transistors: untrimmed drift per cycle of integ1_pattern at ratio 0.60 | -0.02 to 0.02 | %FS | 0.0006015 | -0.002323 | -0.00154 | 0.004592 | model and extracted leaves | met |
-| Model less transistors: untrimmed drift per cycle of the equal test pair in integ1_pattern | -0.02 to 0.02 | %FS | -0.007755 | -0.01966 | -0.01728 | -0.001434 | model and extracted leaves | met |
-| Charge error per cycle at ratio 0.40 with a periodic decision pattern, less the equal test pair's at the same corner, which a trim read at that corner leaves | -0.1 to 0.1 | % | -0.001761 | -0.009279 | -0.009894 | -0.00704 | extracted leaves | met |
-| Charge error per cycle at ratio 0.60 with a periodic decision pattern, less the equal test pair's at the same corner, which a trim read at that corner leaves | -0.1 to 0.1 | % | -0.006388 | -0.01659 | -0.0166 | -0.01088 | extracted leaves | met |
-| Charge error per cycle at ratio 0.50 (4:4 pF, decisions 1, 0, 0, 1), less the equal test pair's at the same corner | -0.1 to 0.1 | % | -0.008093 | -0.01353 | -0.01269 | -0.01458 | extracted leaves | met |
-| Model less transistors: untrimmed drift per cycle of integ1_pattern at ratio 0.50 (4:4 pF, decisions 1, 0, 0, 1) | -0.02 to 0.02 | %FS | -0.004189 | -0.01077 | -0.01041 | 0.001367 | model and extracted leaves | met |
-| Ratio error of a periodic pattern at ratio 0.40 (6:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.1 to 0.1 | %FS | 0.001821 | 0.0005575 | -0.002043 | -0.003432 | extracted leaves | met |
-| Ratio error of a periodic pattern at ratio 0.40 (6:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.02 to 0.02 (stretch) | %FS | 0.001821 | 0.0005575 | -0.002043 | -0.003432 | extracted leaves | met (stretch) |
-| Ratio error of a periodic pattern at ratio 0.60 (4:6 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.1 to 0.1 | %FS | 0.006448 | 0.007866 | 0.004659 | 0.0004045 | extracted leaves | met |
-| Ratio error of a periodic pattern at ratio 0.60 (4:6 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.02 to 0.02 (stretch) | %FS | 0.006448 | 0.007866 | 0.004659 | 0.0004045 | extracted leaves | met (stretch) |
-| Ratio error of a periodic pattern at ratio 0.50 (4:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.1 to 0.1 | %FS | 0.008153 | 0.004812 | 0.000749 | 0.004106 | extracted leaves | met |
-| Ratio error of a periodic pattern at ratio 0.50 (4:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.02 to 0.02 (stretch) | %FS | 0.008153 | 0.004812 | 0.000749 | 0.004106 | extracted leaves | met (stretch) |
-| Spread of the period changes of o1 in the 0.40 pattern, which an upset of the simulation moves by several mV | at most 500 | uV | 325 | 276.1 | 274.7 | 360 | extracted leaves | met |
-| Spread of the period changes of o1 in the 0.60 pattern, which an upset of the simulation moves by several mV | at most 500 | uV | 129 | 158.3 | 150.7 | 122 | extracted leaves | met |
-| Spread of the period changes of o1 in the 0.50 pattern, which an upset of the simulation moves by several mV | at most 500 | uV | 50.7 | 134.5 | 121.6 | 13 | extracted leaves | met |
-| Offset of the equal test pair at 1.8 V and 27 C, which the one-point trim removes | -0.3 to 0.3 | %FS | 0.01359 | n/a | n/a | n/a | model | met |
+| Charge error with the sensor and its cable less that with the equal test pair, which a test-mode trim leaves | -0.1 to 0.1 | % | 2.6544e-05 | 0.00178 | 0.00027 | -0.009584 | extracted leaves | met |
+| Model less transistors: untrimmed drift per cycle of integ1_pattern at ratio 0.40 | -0.02 to 0.02 | %FS | -0.006354 | -0.01145 | -0.009146 | -0.0005523 | model and extracted leaves | met |
+| Model less transistors: untrimmed drift per cycle of integ1_pattern at ratio 0.60 | -0.02 to 0.02 | %FS | 0.0008557 | -0.00238 | -0.001712 | 0.005308 | model and extracted leaves | met |
+| Model less transistors: untrimmed drift per cycle of the equal test pair in integ1_pattern | -0.02 to 0.02 | %FS | -0.007771 | -0.0171 | -0.0173 | 2.8439e-05 | model and extracted leaves | met |
+| Charge error per cycle at ratio 0.40 with a periodic decision pattern, less the equal test pair's at the same corner, which a trim read at that corner leaves | -0.1 to 0.1 | % | -0.001772 | -0.006838 | -0.01013 | -0.007066 | extracted leaves | met |
+| Charge error per cycle at ratio 0.60 with a periodic decision pattern, less the equal test pair's at the same corner, which a trim read at that corner leaves | -0.1 to 0.1 | % | -0.006651 | -0.01421 | -0.01645 | -0.01071 | extracted leaves | met |
+| Charge error per cycle at ratio 0.50 (4:4 pF, decisions 1, 0, 0, 1), less the equal test pair's at the same corner | -0.1 to 0.1 | % | -0.008147 | -0.01109 | -0.01282 | -0.01463 | extracted leaves | met |
+| Model less transistors: untrimmed drift per cycle of integ1_pattern at ratio 0.50 (4:4 pF, decisions 1, 0, 0, 1) | -0.02 to 0.02 | %FS | -0.004231 | -0.01083 | -0.01038 | 0.001654 | model and extracted leaves | met |
+| Ratio error of a periodic pattern at ratio 0.40 (6:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.1 to 0.1 | %FS | 0.001672 | 0.0005876 | -0.001798 | -0.003366 | extracted leaves | met |
+| Ratio error of a periodic pattern at ratio 0.40 (6:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.02 to 0.02 (stretch) | %FS | 0.001672 | 0.0005876 | -0.001798 | -0.003366 | extracted leaves | met (stretch) |
+| Ratio error of a periodic pattern at ratio 0.60 (4:6 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.1 to 0.1 | %FS | 0.00655 | 0.007962 | 0.004527 | 0.0002805 | extracted leaves | met |
+| Ratio error of a periodic pattern at ratio 0.60 (4:6 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.02 to 0.02 (stretch) | %FS | 0.00655 | 0.007962 | 0.004527 | 0.0002805 | extracted leaves | met (stretch) |
+| Ratio error of a periodic pattern at ratio 0.50 (4:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.1 to 0.1 | %FS | 0.008046 | 0.004837 | 0.0008962 | 0.004196 | extracted leaves | met |
+| Ratio error of a periodic pattern at ratio 0.50 (4:4 pF) with cable, less the equal test pair read at 1.8 V and 27 C | -0.02 to 0.02 (stretch) | %FS | 0.008046 | 0.004837 | 0.0008962 | 0.004196 | extracted leaves | met (stretch) |
+| Spread of the period changes of o1 in the 0.40 pattern, which an upset of the simulation moves by several mV | at most 500 | uV | 324 | 275.9 | 279.7 | 361 | extracted leaves | met |
+| Spread of the period changes of o1 in the 0.60 pattern, which an upset of the simulation moves by several mV | at most 500 | uV | 130 | 161 | 158.4 | 123 | extracted leaves | met |
+| Spread of the period changes of o1 in the 0.50 pattern, which an upset of the simulation moves by several mV | at most 500 | uV | 52.9 | 135.6 | 119.6 | 12 | extracted leaves | met |
+| Offset of the equal test pair at 1.8 V and 27 C, which the one-point trim removes | -0.3 to 0.3 | %FS | 0.01354 | n/a | n/a | n/a | model | met |
 | 256-cycle count at C2/(C1+C2) = 0.45, typical | 112.2 to 118.2 | ones | 115 | n/a | n/a | n/a | extracted leaves | met |
 | 256-cycle count at C2/(C1+C2) = 0.45 | 112.2 to 118.2 | ones | 115 | 115 | 115 | 115 | extracted leaves | met |
-| 256-cycle count in test mode, equal 5:5 pF pair | 125 to 131 | ones | 127 | 127 | 128 | 128 | extracted leaves | met |
+| 256-cycle count in test mode, equal 5:5 pF pair | 125 to 131 | ones | 128 | 127 | 128 | 127 | extracted leaves | met |
 | Mean supply current over the 256-cycle run, 1.8 V, 27 C | at most 500 | uA | 314.1 | n/a | n/a | n/a | extracted leaves | met |
-| Residual charge error per cycle with the equal test pair, share of Vref*(C1+C2), before trim | -0.3 to 0.3, 20 samples | % | -0.0129 to -0.0009349 (20 samples) | n/a | n/a | n/a | extracted leaves | met |
+| Residual charge error per cycle with the equal test pair, share of Vref*(C1+C2), before trim | -0.3 to 0.3, 20 samples | % | -0.01532 to -0.003385 (20 samples) | n/a | n/a | n/a | extracted leaves | met |
 | DC gain of the first OTA inside its integrator, loaded by the second stage | at least 66 | dB | 79.93 | 80.13 | 76.75 | 76.74 | extracted leaves | met |
 | Phase margin of the first integrator loop, loaded by the second stage | at least 55 | deg | 77.79 | 74.9 | 76.52 | 77.43 | extracted leaves | met |
-| First integrator settles to 0.05% of a full Vref*C1/Cf step, C1 = 6 pF | at most 0.9 | us | 0.4899 | 0.6309 | 0.6588 | 0.388 | extracted leaves | met |
+| First integrator settles to 0.05% of a full Vref*C1/Cf step, C1 = 6 pF | at most 0.9 | us | 0.4886 | 0.6304 | 0.6588 | 0.3907 | extracted leaves | met |
 | Phase margin of the second integrator loop, loaded by the comparator | at least 55 | deg | 89.43 | 90.07 | 89.78 | 88.35 | extracted leaves | met |
 | Phase margin of the vcmi buffer's loop, loaded by both OTAs' inputs and its decoupling | at least 55 | deg | 88.3 | 88.78 | 88.61 | 88.76 | extracted leaves | met |
 | Phase margin of the vcmg follower's loop, loaded by its decoupling and the common-plate switch | at least 55 | deg | 89.89 | 90.21 | 90.23 | 90.96 | extracted leaves | met |
 | Bias current within 5% of its final value, from the start of a 10 us supply ramp | at most 20 | us | 11.28 | 11.76 | 11.7 | 10.33 | extracted leaves | met |
-| Worst ratio error over C2/(C1+C2) = 0.4 to 0.6 after the one-point offset trim read in test mode | -0.1 to 0.1 | %FS | 0.003888 | -0.005319 | -0.008954 | -0.007526 | model | met |
-| Ratio error after trim, stretch | -0.02 to 0.02 (stretch) | %FS | 0.003888 | -0.005319 | -0.008954 | -0.007526 | model | met (stretch) |
-| Ratio error before trim, stretch | -0.3 to 0.3 (stretch) | %FS | 0.01748 | 0.01279 | 0.007239 | 0.01716 | model | met (stretch) |
+| Worst ratio error over C2/(C1+C2) = 0.4 to 0.6 after the one-point offset trim read in test mode | -0.1 to 0.1 | %FS | 0.003854 | -0.005246 | -0.008917 | -0.008078 | model | met |
+| Ratio error after trim, stretch | -0.02 to 0.02 (stretch) | %FS | 0.003854 | -0.005246 | -0.008917 | -0.008078 | model | met (stretch) |
+| Ratio error before trim, stretch | -0.3 to 0.3 (stretch) | %FS | 0.0174 | 0.01289 | 0.007324 | 0.01671 | model | met (stretch) |
 | Model minus transistors: 256-cycle count at C2/(C1+C2) = 0.45 | -2 to 2 | ones | 0 | 0 | 0 | 0 | model and extracted leaves | met |
 | Self-checking decimator bench around the modulator model | at most 0 | failures | 0 | n/a | n/a | n/a | RTL | met |
 | Outputs still unknown after reset | at most 0 | outputs | 0 | n/a | n/a | n/a | RTL | met |
@@ -129,10 +129,10 @@ The whole runs count 256 cycles after a 10 us supply ramp and 20 us of reset, wi
 
 | Corner | Count | Count, test mode | Supply current | Current from vref | Supply current, test mode | Current from vref, test mode | Vo1 range |
 |---|---|---|---|---|---|---|---|
-| tt | 115 | 127 | 314.1 uA | 8.955 uA | 314.3 uA | 3.201 uA | 0.6158 to 1.194 V |
-| ss_cold | 115 | 127 | 217.6 uA | 8.933 uA | 217.9 uA | 3.577 uA | 0.5546 to 1.07 V |
-| ss_hot | 115 | 128 | 313.1 uA | 8.934 uA | 313.5 uA | 3.584 uA | 0.5422 to 1.095 V |
-| ff_hot | 115 | 128 | 485.7 uA | 9.019 uA | 486.6 uA | 2.911 uA | 0.6503 to 1.318 V |
+| tt | 115 | 128 | 314.1 uA | 8.953 uA | 314.4 uA | 3.203 uA | 0.5945 to 1.193 V |
+| ss_cold | 115 | 127 | 217.7 uA | 8.933 uA | 217.9 uA | 3.578 uA | 0.5545 to 1.058 V |
+| ss_hot | 115 | 128 | 313.1 uA | 8.931 uA | 313.5 uA | 3.582 uA | 0.5423 to 1.077 V |
+| ff_hot | 115 | 127 | 485.8 uA | 9.018 uA | 486.6 uA | 2.911 uA | 0.6503 to 1.318 V |
 
 Benches modulator and testmode, extracted leaves.
 
@@ -142,10 +142,10 @@ TEST high disconnects s1, s2 and sc and connects one of two common-centroid MIM 
 
 | Corner | Count, equal pair | Count, gain pair | Word, equal pair | Offset trim | Word, gain pair | Gain error after trim |
 |---|---|---|---|---|---|---|
-| tt | 127 | 121 | 131,108 | 36.0 (0.01373 %FS) | 124,212 | 2.5 (0.0009637 %FS) |
+| tt | 128 | 121 | 131,108 | 36.0 (0.01373 %FS) | 124,212 | 2.5 (0.0009637 %FS) |
 | ss_cold | 127 | n/a | 131,110 | 38.0 (0.0145 %FS) | 124,214 | 2.5 (0.0009637 %FS) |
 | ss_hot | 128 | n/a | 131,110 | 38.0 (0.0145 %FS) | 124,214 | 2.5 (0.0009637 %FS) |
-| ff_hot | 128 | n/a | 131,118 | 46.0 (0.01755 %FS) | 124,223 | 3.5 (0.001345 %FS) |
+| ff_hot | 127 | n/a | 131,118 | 46.0 (0.01755 %FS) | 124,223 | 3.5 (0.001345 %FS) |
 
 The counts are from transistors (extracted leaves), and the gain pair is run at tt alone. The words are the model's, the mean of the valid words in the first 65,536 cycles after reset through the sinc2 decimator, read at 1.8 V and 27 C with the process of each corner.
 
@@ -155,16 +155,16 @@ The real-number model takes its parameters from block simulations at each corner
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Ratio error before trim, worst over 0.4 to 0.6 | %FS | 0.01748 | 0.01279 | 0.007239 | 0.01716 |
-| Ratio error after trim, worst over 0.4 to 0.6 | %FS | 0.003888 | -0.005319 | -0.008954 | -0.007526 |
-| Offset trim read in test mode | %FS | 0.01359 | 0.0144 | 0.0144 | 0.0175 |
+| Ratio error before trim, worst over 0.4 to 0.6 | %FS | 0.0174 | 0.01289 | 0.007324 | 0.01671 |
+| Ratio error after trim, worst over 0.4 to 0.6 | %FS | 0.003854 | -0.005246 | -0.008917 | -0.008078 |
+| Offset trim read in test mode | %FS | 0.01354 | 0.0144 | 0.0144 | 0.0175 |
 | Ratio of the equal test pair, 3 sigma | %FS | 0.009912 | 0.009859 | 0.009859 | 0.009964 |
-| Model less transistors, pattern at ratio 0.40 (pattern_tester) | %FS | -0.006466 | -0.01133 | -0.009303 | -0.00119 |
-| Model less transistors, pattern at ratio 0.60 (pattern_tester) | %FS | 0.0006015 | -0.002323 | -0.00154 | 0.004592 |
-| Model less transistors, equal test pair (pattern_tester) | %FS | -0.007755 | -0.01966 | -0.01728 | -0.001434 |
-| Vo1, lowest over the ratio grid | V | 0.4733 | 0.4215 | 0.4249 | 0.5091 |
-| Vo1, highest over the ratio grid | V | 1.334 | 1.211 | 1.214 | 1.5 |
-| Cycles with Vo1 beyond the linear range |  | 0 | 0 | 0 | 7 |
+| Model less transistors, pattern at ratio 0.40 (pattern_tester) | %FS | -0.006354 | -0.01145 | -0.009146 | -0.0005523 |
+| Model less transistors, pattern at ratio 0.60 (pattern_tester) | %FS | 0.0008557 | -0.00238 | -0.001712 | 0.005308 |
+| Model less transistors, equal test pair (pattern_tester) | %FS | -0.007771 | -0.0171 | -0.0173 | 2.8439e-05 |
+| Vo1, lowest over the ratio grid | V | 0.4735 | 0.4214 | 0.4253 | 0.5096 |
+| Vo1, highest over the ratio grid | V | 1.351 | 1.212 | 1.215 | 1.5 |
+| Cycles with Vo1 beyond the linear range |  | 0 | 0 | 0 | 5 |
 | Cycles with Vo2 beyond the linear range |  | 0 | 0 | 0 | 0 |
 
 ## Plots

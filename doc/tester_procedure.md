@@ -49,13 +49,13 @@ A part is rejected when any reading falls outside its accepted range.
 
 | Reading | Ideal | Accepted | Simulated | Simulated by |
 |---|---|---|---|---|
-| Ones of y in 256 cycles, equal pair | 128 | 125 to 131 | 127 | testmode at tt (1.8 V, 27 C), transistors, extracted leaves |
+| Ones of y in 256 cycles, equal pair | 128 | 125 to 131 | 128 | testmode at tt (1.8 V, 27 C), transistors, extracted leaves |
 | Ones of y in 256 cycles, gain pair | 121.3 | 118.3 to 124.3 | 121 | testmode_gain at tt (1.8 V, 27 C), transistors, extracted leaves |
 | W_equal | 131,072 | | 131,108 | model at tt |
 | Offset trim | 0 | -786 to 786 counts (+-0.3 %FS) | 36.0 counts (0.01373 %FS) | model at tt |
 | W_gain | 124,173.5 + trim | | 124,212 | model at tt |
 | W_gain - trim - 124,173.5 | 0 | -262 to 262 counts (+-0.1 %FS) | 2.5 counts (0.0009637 %FS) | model at tt |
-| Supply current (vdd), equal pair | | at most 500 uA | 314.3 uA | testmode at tt (1.8 V, 27 C), transistors, extracted leaves |
+| Supply current (vdd), equal pair | | at most 500 uA | 314.4 uA | testmode at tt (1.8 V, 27 C), transistors, extracted leaves |
 | Supply current (vdd), gain pair | | at most 500 uA | 314.4 uA | testmode_gain at tt (1.8 V, 27 C), transistors, extracted leaves |
 
 Each accepted range comes from a row that the sign-off holds:
