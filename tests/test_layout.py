@@ -32,15 +32,13 @@ def test_implant_encloses_diffusion_and_tap(name, tmp_path):
 
 
 def sample(path, enclosure, kind="tap"):
-    # a tap with its implant, and an n diffusion butting its right edge
+    # a tap or diffusion in p implant, and an n diffusion butting its right edge
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("sample")
-    shapes = lambda name: cell.shapes(layout.layer(*implants.LAYERS[name]))
-    shapes(kind).insert(db.DBox(0, 0, 1, 0.5))
-    shapes("psdm").insert(db.DBox(-enclosure, -enclosure, 1, 0.5 + enclosure))
-    shapes("diff").insert(db.DBox(1, 0, 2, 0.5))
-    shapes("nsdm").insert(db.DBox(1, -0.125, 2.125, 0.625))
+    for name, box in ((kind, (0, 0, 1, 0.5)), ("psdm", (-enclosure, -enclosure, 1, 0.5 + enclosure)),
+                      ("diff", (1, 0, 2, 0.5)), ("nsdm", (1, -0.125, 2.125, 0.625))):
+        cell.shapes(layout.layer(*implants.LAYERS[name])).insert(db.DBox(*box))
     layout.write(str(path))
     return str(path)
 
@@ -52,9 +50,9 @@ def test_full_enclosure_and_butting_edge_pass(tmp_path):
 @pytest.mark.parametrize("enclosure", [0, 0.1])
 @pytest.mark.parametrize("kind", ["tap", "diff"])
 def test_short_enclosure_is_found(tmp_path, enclosure, kind):
-    found = implants.bare(sample(tmp_path / "short.gds", enclosure, kind))
-    assert kind in {name for name, _ in found}
-    assert implants.main([sample(tmp_path / "short.gds", enclosure, kind)]) == 1
+    path = sample(tmp_path / "short.gds", enclosure, kind)
+    assert kind in {name for name, _ in implants.bare(path)}
+    assert implants.main([path]) == 1
 
 
 def test_unreadable_file_fails(tmp_path):
