@@ -533,6 +533,13 @@ Simulation time
 * model_check ran integ1_pattern at every corner beside pattern_tester, which ran it again. The two are now one
   command bench, pattern_tester, which reads the tester-trim figures, the spreads and the model's check from one
   integ1_pattern run a corner (``python3 -m moorc.pattern``).
+* With the clock generator's rows 0.125 um above its outline, its extraction holds the same devices, nets and
+  capacitances as with the bottom row on the outline, apart from the order of the devices and one wiring
+  capacitance (clk to vss, 1.82807 against 1.8283 fF). The brown-out case of vref_first then took about six times
+  as long: vref_first at tt ran 838 s against 143 s, with 31,009 against 16,955 time points in that case and the
+  same brown-out current (70.69 against 70.70 uA). Its run time therefore hangs on numerical detail rather than on
+  the circuit. ``/usr/bin/time signoff sim signoff/moorc.toml vref_first --corner tt`` side by side in two clones
+  of commit 5d4ccf0, one with tests/faults/clockgen_tap_implant_cut.patch applied.
 
 CI cost
 -------
@@ -553,7 +560,10 @@ since bcfe911, so the sign-off's inputs are the same. That run took 36.5 minutes
 clock of ``.ci/run`` (about 113 minutes on two cores), and the clean-clone CI of 0c2b832 a few hours earlier took
 33.4 minutes and 206.1 core-minutes. Every bench of over a minute took 1.1 to 1.6 times its time in bcfe911 with
 the same decks, which points to the machine's speed on that day rather than to the tree. Either way runtime is
-further over its budget.
+further over its budget. The column "5d4ccf0" is the same measure for the clean-clone CI of commit
+5d4ccf0, with the clock generator's rows moved up and the implant check added. It took 30.9 minutes and 188.8
+core-minutes by the clock of ``.ci/run`` (about 97 minutes on two cores). vref_first took 23.5 minutes against
+6.9 (Simulation time gives the cause), and most other benches took less than in the CI of 22349c0.
 
 .. list-table::
    :header-rows: 1
@@ -564,51 +574,60 @@ further over its budget.
      - Priced
      - Now
      - 22349c0
+     - 5d4ccf0
    * - modulator (with the characterisation for count_model), testmode, testmode_gain
      - 9 (testmode_gain at tt)
      - 87 (44 modulator, 36 testmode, 7 testmode_gain)
      - 111
      - 76.2 (37.8, 30.4, 8.0)
      - 105.9 (53.5, 42.3, 10.1)
+     - 83.7 (41.3, 34.5, 7.9)
    * - integ1_charge (20 mismatch samples at tt)
      - 20
      - 16
      - 16
      - 14.5
      - 20.5
+     - 14.6
    * - integ1_trim
      - 4
      - 8
      - 8
      - 9.1
      - 12.4
+     - 8.8
    * - integ1_step, integ1_cds, clockgen_timing
      - 12
      - 9
      - 9
      - 9.5
      - 12.3
+     - 9.9
    * - ota1_loop, ota2_loop, refs_loop, bias_startup
      - 16
      - 0.6
      - 0.6
      - 0.7
      - 0.7
+     - 0.8
    * - vref_first (three cases, tt and ff_hot)
      - 2
      - 3.3
      - 5 (the brown-out case added)
      - 4.3 (23.4 in the CI of commit 8801d0b, with the park change that was not kept)
      - 6.9
+     - 23.5
    * - model (characterisation at the corner and at the tester's conditions, with the leakage deck, grid)
      - 4
      - 13
      - 15
      - 13.1
      - 18.5
+     - 14.4
    * - model_check (removed: its check is read from pattern_tester's run)
      - 4
      - 17
+     - 0
      - 0
      - 0
      - 0
@@ -618,6 +637,7 @@ further over its budget.
      - 16
      - 23.1
      - 26.1
+     - 20.1
    * - planted faults of signoff/moorc.toml (the start-up fault now rebuilds the cells with make core, the
        test-pair fault runs the model at tt, the logic fault)
      - 3
@@ -625,14 +645,17 @@ further over its budget.
      - 4
      - 3.9 (233 s of wall time)
      - 3.5 (210 s of wall time)
+     - 3.0 (178 s of wall time)
    * - logic_bench, logic_flow
      - 2
      - 3
      - 3
      - 2.7
      - 3.7
+     - 3.0
    * - pytest, make core, and signoff/ota_ab.toml, integ1.toml, testcaps.toml with their layout faults
      -
+     - under 3
      - under 3
      - under 3
      - under 3
@@ -644,6 +667,7 @@ further over its budget.
      - 7 (0.2, 1.4, 3.8 and 1.7 core-minutes alone)
      - under 3 of wall time
      - under 3 of wall time
+     - under 3 of wall time
    * - implant check of the seven drawn cells in pytest, which draws each, and the implant fault of clockgen.toml
        (new)
      - 8
@@ -651,12 +675,14 @@ further over its budget.
      - 0.1 (3 s for the pytest file, 2 s for the fault, each timed alone)
      -
      -
+     - under 0.1 (the whole pytest run 6.9 s, the fault 2 s)
    * - total
      -
      - 154.6 by ``time`` (clean-clone CI of 3006158)
      - 180
      - 165.6 by ``time`` (clean-clone CI of bcfe911), 173.6 (450e940)
      - 220.7 by ``time`` (206.1 in the clean-clone CI of 0c2b832)
+     - 188.8 by ``time``
 
 The supply current of the whole runs at each corner, with the leaves as schematics with estimated wire loads
 (CI of commit 3006158) and with every leaf drawn and extracted (CI of commit bcfe911), in uA:
